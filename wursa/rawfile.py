@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files, binary or ASCII, real or complex."""
-
 from pathlib import Path
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Spectral figures of sampled records: SNDR over a band and SFDR of a coherent tone."""
-
 import numpy as np
 
 

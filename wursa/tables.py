@@ -1,5 +1,3 @@
-"""gm/ID, fT, intrinsic gain and intrinsic delay of sg13_lv devices, swept in ngspice."""
-
 import argparse
 import math
 from pathlib import Path
@@ -8,7 +6,7 @@ import numpy as np
 
 from . import ngspice
 
-LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
+LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0, 1.5, 2.0, 4.0]
 WIDTH_UM = 10.0
 QUANTITIES = ["ids", "gm", "gds", "cgg"]
 

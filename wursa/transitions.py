@@ -1,5 +1,3 @@
-"""Comparator transitions of a flash quantizer seen on an input ramp."""
-
 import numpy as np
 
 
