@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+They worked concrete cases by hand and in short behavioural loops, and each
+finding below was checked against the plan and the plan changed where the fix
+column says so. The last column names the test or run that covers the finding
+now, or the pending row that waits for the step that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - First OTA flicker noise was not budgeted. About 20 um2 per input device adds
+       about 17 uV in band, and with bcs capacitors kT/C alone is 13.8 uV at ff_hot,
+       so the total is about 24 uV against 18 uV.
+     - serious
+     - Cs is 1.2 pF per side (eight 150 fF units). A 5 uV flicker line, met with a
+       large-area input pair; chopping at fs/2 is the fallback. The noise bench
+       integrates from 10 Hz.
+     - ``in_band_noise`` at every corner (noise bench)
+   * - R2
+     - An 80 dB sampler puts HD3 near -84 dBc at -3 dBFS, and the SNDR budget then
+       closes at 81.8 dB.
+     - serious
+     - The sampler is designed for 90 dB SFDR at -1 dBFS. The model takes the
+       sampler's harmonics from its block simulation.
+     - ``sampler_sfdr`` (printed); ``model_sndr`` once the model exists (pending)
+   * - R3
+     - With the idle unit at pointer + k its mismatch is not shaped, 4 to 19 uV in
+       band against a 10 uV line.
+     - serious
+     - Half-unit averaging: the pointer counts half units and advances by 2k + 1,
+       and the one split unit idles, so all eight units rotate.
+     - ``make logic-tb`` (every code at every pointer against an independent
+       reference); ``logic_bench`` and ``model_sndr`` with the model (pending)
+   * - R4
+     - The run-time budget was 2 to 6 times low for the modulator.
+     - serious
+     - The first typical run is timed and the budget set from its points per
+       cycle. Few real edges, the averaging logic through d_cosim, short
+       test-mode ramps.
+     - CI wall time; the modulator's points per cycle in the README
+   * - R5
+     - StrongARM inputs straight on the summing node add about 175 fF per side
+       when PQ fires, so alpha at the decision is about 0.89.
+     - serious
+     - A continuously biased preamplifier ahead of each latch, Cc sized against Cp
+       with the quantizer clocked, alpha read at the strobe instant.
+     - ``summing_gain_error`` and ``testmode_error`` at every corner
+   * - R6
+     - Ladder taps of about 7.5 kohm sag when the latch tails turn on, moving the
+       j = 3 transition by 0.6 LSB.
+     - serious
+     - The preamplifiers isolate the taps, and each tap has about 1 pF of cap_cmim.
+     - ``testmode_error`` at ss_cold
+   * - R7
+     - Phase margins designed on the limits fall below them at ff_hot, and the first
+       OTA's p1 loop (feedback factor 0.83) loses margin.
+     - serious
+     - Targets of 68 deg differential and 55 deg common mode at tt; the first OTA's
+       figure is the worse of its two phases.
+     - Stability rows at every corner (stability bench)
+   * - R8
+     - The 200-cycle mean depends on where the window starts, and the model starts
+       differently from the transistors, 0.55% of full scale against 0.5%.
+     - serious
+     - The model starts from the transistor run's V1 and V2 at the first averaged
+       cycle, with the reference voltages seen at the pins.
+     - ``model_agreement`` (pending until the model exists)
+   * - R9
+     - Cs and Cc follow the capacitor corner and Cp the MOS corner, so alpha - 1
+       spreads from about -0.9% to +0.7%.
+     - minor
+     - 4Cc aimed at about 1.04 Cp, part of Cp a deliberate cap_cmim, Cc resized
+       from the extracted Cp.
+     - ``summing_gain_error`` at every corner; on the extracted core once drawn
+       (pending)
+   * - R10
+     - In .ac and .noise floating capacitor nodes take their bias from the kit's gate
+       current.
+     - minor
+     - Each floating node gets a path of 1 Gohm or more to its transient value, and
+       each bench states its method. The large OTA input pair and sinks leak enough
+       gate current to move a node 100 mV on 1 Gohm, so the stability bench searches
+       its CMFB source over 200 mV on the output common mode, and the noise bench
+       ties OTA inputs and CMFB nodes through noiseless 1 Mohm paths and reads the
+       OTA's own noise at a series source, which keeps the lower resistance out of
+       the figure.
+     - Stability and noise benches; each prints its operating point against the
+       transient (``v1_op_mv`` in the noise bench)
+   * - R11
+     - Offset, kickback and alpha give about 0.42 LSB in test mode, not 0.25.
+     - minor
+     - Budget of 0.35 LSB with preamplifiers of 5 mV offset sigma.
+     - ``testmode_error`` with three fixed-seed mismatch samples
