@@ -29,9 +29,11 @@ benches/testmode_ramp.inc: benches/make_testmode_ramp.py
 	$(PYTHON) $<
 
 # SIMULATION
-sim-typ: rtl benches/testmode_ramp.inc
-	$(SIGNOFF) sim signoff/wursa.toml modulator --corner tt | tee build/sim-typ.log
-	@grep -o 'dc_mean=[^ ]*' build/sim-typ.log | sed 's/dc_mean=/mean output code at +0.3 V, 1.2 V, 27 C: /'
+sim-typ: rtl
+	$(SIGNOFF) sim signoff/wursa.toml modulator --corner tt > build/sim-typ.log 2>&1 || true
+	@cat build/sim-typ.log
+	@grep -q 'dc_mean=' build/sim-typ.log || { echo "the modulator run printed no dc_mean" >&2; exit 1; }
+	@grep -o 'dc_mean=[-+0-9.e]*' build/sim-typ.log | sed 's/dc_mean=/mean output code at +0.3 V, 1.2 V, 27 C: /'
 
 testmode: rtl benches/testmode_ramp.inc
 	$(SIGNOFF) sim signoff/wursa.toml testmode --corner tt

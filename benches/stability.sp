@@ -7,11 +7,11 @@
 * between the two halves of the cell, so they instantiate ota1_amp and
 * ota1_cmfb (ota2_amp and ota2_cmfb) in place of the cell.
 
-* Nodes that only see capacitors (OTA inputs, CMFB control) get 1 Gohm to a
+* Nodes that only see capacitors (OTA inputs, CMFB control) get a path to a
 * source for the .ac runs. A clocked transient of 24 cycles settles the CMFB
 * first, with the inputs held to VCM through 200 kohm in place of the DAC
 * top-plate reset, and each source is then set to its node's transient value
-* in the phase under test.
+* in the phase under test (see PIN SOURCES below).
 
 .param period=195.3125n half={period/2}
 
@@ -110,6 +110,8 @@ rpinca1 xa1.cmc pinca1 1g
 vpinpa1 pinpa1 0 0.6
 vpinna1 pinna1 0 0.6
 vpinca1 pinca1 0 0.4
+bfola1 fola1 0 v = v(xa1.vbref) + (v(oa1p) + v(oa1n)) / 2 - v(cma1)
+rfola1 xa1.cmc fola1 1e15
 
 * OTA1 DIFFERENTIAL, INTEGRATING PHASE
 * This instance has its own supply to read the OTA current.
@@ -128,6 +130,8 @@ rpincb1 xb1.cmc pincb1 1g
 vpinpb1 pinpb1 0 0.6
 vpinnb1 pinnb1 0 0.6
 vpincb1 pincb1 0 0.4
+bfolb1 folb1 0 v = v(xb1.vbref) + (v(ob1p) + v(ob1n)) / 2 - v(cmb1)
+rfolb1 xb1.cmc folb1 1e15
 
 * OTA1 COMMON MODE, HOLD PHASE
 xac1 fc1p fc1n oc1p oc1n gc1 vbc1 ibc1 vdd 0 ota1_amp
@@ -144,6 +148,8 @@ rpincc1 fc1 pincc1 1g
 vpinpc1 pinpc1 0 0.6
 vpinnc1 pinnc1 0 0.6
 vpincc1 pincc1 0 0.4
+bfolc1 folc1 0 v = v(vbc1) + (v(oc1p) + v(oc1n)) / 2 - v(cmc1)
+rfolc1 fc1 folc1 1e15
 
 * OTA1 COMMON MODE, INTEGRATING PHASE
 xad1 fd1p fd1n od1p od1n gd1 vbd1 ibd1 vdd 0 ota1_amp
@@ -160,6 +166,8 @@ rpincd1 fd1 pincd1 1g
 vpinpd1 pinpd1 0 0.6
 vpinnd1 pinnd1 0 0.6
 vpincd1 pincd1 0 0.4
+bfold1 fold1 0 v = v(vbd1) + (v(od1p) + v(od1n)) / 2 - v(cmd1)
+rfold1 fd1 fold1 1e15
 
 * OTA2 DIFFERENTIAL, HOLD PHASE
 xa2 ga2p ga2n oa2p oa2n cma2 iba2 ph1h ph2h vdd 0 ota2
@@ -177,6 +185,8 @@ rpinca2 xa2.cmc pinca2 1g
 vpinpa2 pinpa2 0 0.6
 vpinna2 pinna2 0 0.6
 vpinca2 pinca2 0 0.4
+bfola2 fola2 0 v = v(xa2.vbref) + (v(oa2p) + v(oa2n)) / 2 - v(cma2)
+rfola2 xa2.cmc fola2 1e15
 
 * OTA2 DIFFERENTIAL, INTEGRATING PHASE
 xb2 gb2p gb2n ob2p ob2n cmb2 ibb2 ph1i ph2i vdd2 0 ota2
@@ -194,6 +204,8 @@ rpincb2 xb2.cmc pincb2 1g
 vpinpb2 pinpb2 0 0.6
 vpinnb2 pinnb2 0 0.6
 vpincb2 pincb2 0 0.4
+bfolb2 folb2 0 v = v(xb2.vbref) + (v(ob2p) + v(ob2n)) / 2 - v(cmb2)
+rfolb2 xb2.cmc folb2 1e15
 
 * OTA2 COMMON MODE, HOLD PHASE
 xac2 fc2p fc2n oc2p oc2n gc2 vbc2 ibc2 vdd 0 ota2_amp
@@ -210,6 +222,8 @@ rpincc2 fc2 pincc2 1g
 vpinpc2 pinpc2 0 0.6
 vpinnc2 pinnc2 0 0.6
 vpincc2 pincc2 0 0.4
+bfolc2 folc2 0 v = v(vbc2) + (v(oc2p) + v(oc2n)) / 2 - v(cmc2)
+rfolc2 fc2 folc2 1e15
 
 * OTA2 COMMON MODE, INTEGRATING PHASE
 xad2 fd2p fd2n od2p od2n gd2 vbd2 ibd2 vdd 0 ota2_amp
@@ -226,6 +240,8 @@ rpincd2 fd2 pincd2 1g
 vpinpd2 pinpd2 0 0.6
 vpinnd2 pinnd2 0 0.6
 vpincd2 pincd2 0 0.4
+bfold2 fold2 0 v = v(vbd2) + (v(od2p) + v(od2n)) / 2 - v(cmd2)
+rfold2 fd2 fold2 1e15
 
 .control
 * BIAS REFERENCE AS FIRST GUESS
@@ -270,49 +286,36 @@ meas tran supply1 avg i(vdd1) from=$&tlast to=4.6875e-6
 meas tran supply2 avg i(vdd2) from=$&tlast to=4.6875e-6
 let ota1_supply_ua = -supply1*1e6
 let ota2_supply_ua = -supply2*1e6
+* PIN SOURCES
+* The gate current of the large input pair and sinks moves a node by 100 mV
+* or more on 1 Gohm at the corners. The inputs therefore take 10 Mohm to
+* their transient values. Each CMFB node first follows vbref plus the output
+* common mode less VCM through 1 Mohm, as the switched-capacitor CMFB makes
+* it do, and is then held at the level found by a plain source through
+* 1 Mohm for the .ac runs. These paths corner below 2 MHz, far under the
+* crossovers.
 foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-  alter rpinp$loop resistance = 1e9
-  alter rpinn$loop resistance = 1e9
-  let srcc_$loop = cmc_$loop
-  let srcp_$loop = inp_$loop
-  let srcn_$loop = inn_$loop
+  alter vpinp$loop dc = inp_$loop
+  alter vpinn$loop dc = inn_$loop
+  alter rpinp$loop resistance = 1e7
+  alter rpinn$loop resistance = 1e7
+  alter rpinc$loop resistance = 1e15
+  alter rfol$loop resistance = 1e6
 end
-
-* PIN SOURCES TRIMMED FOR GATE CURRENT
-* The kit's gate current drops up to 200 mV across 1 Gohm. The input sources
-* are stepped until the inputs sit at their transient values. The CMFB node
-* drives the output common mode with a gain of several hundred, so its source
-* is found by bisection on the output common mode instead.
-foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-  let low_$loop = cmc_$loop - 0.2
-  let high_$loop = cmc_$loop + 0.2
+op
+set opplot = $curplot
+setplot tran1
+foreach loop a1 b1 a2 b2
+  let level = {$opplot}.v(x{$loop}.cmc)
+  alter vpinc$loop dc = level
 end
-repeat 22
-  foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-    let srcc_$loop = (low_$loop + high_$loop)/2
-    alter vpinc$loop dc = srcc_$loop
-    alter vpinp$loop dc = srcp_$loop
-    alter vpinn$loop dc = srcn_$loop
-  end
-  op
-  set opplot = $curplot
-  setplot tran1
-  foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-    let srcp_$loop = srcp_$loop + inp_$loop - {$opplot}.v(f{$loop}p)
-    let srcn_$loop = srcn_$loop + inn_$loop - {$opplot}.v(f{$loop}n)
-    let cm = ({$opplot}.v(o{$loop}p) + {$opplot}.v(o{$loop}n))/2
-    if cm > outcm_$loop
-      let low_$loop = srcc_$loop
-    else
-      let high_$loop = srcc_$loop
-    end
-  end
-  destroy $opplot
+foreach loop c1 d1 c2 d2
+  let level = {$opplot}.v(f$loop)
+  alter vpinc$loop dc = level
 end
 foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-  alter vpinc$loop dc = (low_$loop + high_$loop)/2
-  alter vpinp$loop dc = srcp_$loop
-  alter vpinn$loop dc = srcn_$loop
+  alter rfol$loop resistance = 1e15
+  alter rpinc$loop resistance = 1e6
 end
 op
 print v(oa1p) v(ob1p) v(oc1p) v(od1p) v(oa2p) v(ob2p) v(oc2p) v(od2p)

@@ -46,6 +46,48 @@ unless an entry says otherwise.
   noiseless 1 Mohm paths (the rest keep 1 Gohm), and the stability bench
   searches 200 mV either side.
 
+## Stability bench operating point at the corners
+
+- Seen: the first whole `signoff run` gave no phase margin at ss_cold and
+  ff_hot. The DC operating point under the .ac runs put the first OTA's
+  outputs at 1.01 V (ss_cold) and 0.21 V (ff_hot) against 0.60 V in the
+  transient.
+- Cause: the bisection on the CMFB source searched 200 mV around the
+  transient value on a 1 Gohm path, and the gate current at 125 C moves the
+  node further than that. At ss_cold the search converged on the wrong side.
+- Fix: the inputs take 10 Mohm to their transient values, and each CMFB
+  node first follows vbref plus the output common mode less VCM through
+  1 Mohm, as the switched-capacitor CMFB does, then is held at that level.
+  The margins now read 80, 107, 86 and 94 deg at ss_cold.
+
+## Mid-rail switches of the core at ss_cold (open)
+
+- Seen: at ss_cold the summing bench read alpha 32% off and 10 of 17 codes
+  wrong, against 0.22% at tt.
+- Cause: the core's transmission gates pass levels near VCM = 0.6 V. At
+  1.08 V and -40 C the NMOS half is off and the PMOS half is weak, so the
+  Cs bottom plates and the summing nodes do not settle before PQ.
+- Fix: not made yet. The DAC's top-plate switches already use an NMOS gate
+  boosted to VCM + VDD for the same reason, and the core's VCM, V1 and V2
+  switches are to get the same drive.
+
+## Test-mode transitions at ss_cold (open)
+
+- Seen: sample 3 at ss_cold put the j = -3 transition 0.97 LSB high.
+  The three tt samples stay within 0.28 to 0.40 LSB.
+- Cause: not established. The summing network of the same core does not
+  settle at ss_cold (above), which alone moves the transitions.
+- Fix: rerun after the switch fix before changing the comparators.
+
+## In-band noise at ff_hot (open)
+
+- Seen: 21.8 uV at ff_hot against 18 uV (13.7 uV at ss_cold, 17.0 uV at tt).
+- Cause: the integrating-phase term is 17.7 uV. It holds the thermal noise
+  of the first OTA, whose PMOS top sources carry as much gm as the input
+  pair, and the kT/C of the units, both higher at 125 C with bcs capacitors.
+- Fix: not made yet. The top sources can run at lower gm/ID for the same
+  current, and chopping stays the fallback for flicker.
+
 ## Slow comparator preamplifiers
 
 - Seen: the summing bench read the wrong code in 5 of 17 cases, all at
@@ -57,6 +99,25 @@ unless an entry says otherwise.
   degeneration, so the gain stays near 1.3 and the output settles within
   3 ns. The deliberate cap_cmim part of Cp went from 50 to 36 fF to keep
   alpha, because the faster pair loads the summing node more.
+
+## First modulator run out of time
+
+- Seen: the first typical `modulator` run had not finished after its
+  60 min budget, and the test-mode samples took 34 min each.
+- Cause: the `.tran` step of 0.2 ns also capped the time step, so each
+  cycle took about 1,500 points at 12 to 15 ms each.
+- Fix: a 2 ns step, which left 886 points a cycle and the same decisions.
+  The budgets are 90 min for a modulator corner and 60 min for a test-mode
+  sample (see the README).
+
+## Power measures lost to the save list
+
+- Seen: the supply and reference `.meas` lines of `modulator` failed, and
+  ngspice then started the transient a second time.
+- Cause: the control block saved only the nodes of the output file, so the
+  source currents did not exist when the measures ran.
+- Fix: the source branches and IBIAS are saved too, and the control block
+  ends with `quit`.
 
 ## Averaging logic bench reset
 
