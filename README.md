@@ -46,8 +46,8 @@ and the modulator does its job at the typical corner. Nothing is drawn yet.
 ## Results
 
 All figures below come from the schematic (no block is drawn yet), from
-the whole `signoff run signoff/wursa.toml` at the three corners unless the
-run column says otherwise. Rows that are not met are listed, with their
+the whole `signoff run signoff/wursa.toml` of `.ci/run` on a clean clone at
+the three corners, which ended in SIGNOFF OPEN. Rows that are not met are listed, with their
 reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
@@ -60,10 +60,10 @@ reasons, in `signoff/pending`.
 | summing_gain_variation (%, stretch) | 0.2 | 0.32 | 32.3 | 0.28 | `summing` |
 | testmode_error (LSB, worst of 3 samples) | 0.5 | 0.40 | 0.97, 2 runs stopped | 0.46 | `testmode` |
 | testmode_transitions (of 3 samples) | 7 | 7, 7, 7 | 7, 2 runs stopped | 7, 6, 7 | `testmode` |
-| ota1_stability (deg) | 60 | 80.0 | 79.8 | 80.2 | `stability`, three-corner `signoff sim` |
-| ota1_cm_stability (deg) | 45 | 108.0 | 106.8 | 111.0 | `stability`, three-corner `signoff sim` |
-| ota2_stability (deg) | 60 | 86.4 | 86.1 | 86.9 | `stability`, three-corner `signoff sim` |
-| ota2_cm_stability (deg) | 45 | 94.7 | 94.4 | 95.7 | `stability`, three-corner `signoff sim` |
+| ota1_stability (deg) | 60 | 80.0 | 79.8 | 80.2 | `stability` |
+| ota1_cm_stability (deg) | 45 | 108.0 | 106.8 | 111.0 | `stability` |
+| ota2_stability (deg) | 60 | 86.4 | 86.1 | 86.9 | `stability` |
+| ota2_cm_stability (deg) | 45 | 94.7 | 94.4 | 95.7 | `stability` |
 | sampler_sfdr (dB, stretch) | 80 | 105.2 | 105.8 | 101.6 | `sampler` |
 | model_sndr, model_agreement | | not built | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | |
@@ -128,9 +128,9 @@ most of the points. A 2 ns cap leaves the edges to the breakpoints and the
 error control, and gave the same comparator decisions and the same
 modulator mean as the 0.2 ns and reltol 1e-3 runs we compared. The budget
 in `signoff/wursa.toml` is 90 min for a modulator corner and 60 min for a
-test-mode sample. With eight cores a whole `signoff run` is about an hour,
-set by the three modulator corners running side by side. The CI aim of
-45 minutes is not met yet.
+test-mode sample. With eight cores `.ci/run` on a clean clone took 59 min,
+set by the three modulator corners running side by side (ss_cold is the
+slowest). The CI aim of 45 minutes is not met yet.
 
 ## Layout of the project
 
