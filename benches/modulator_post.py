@@ -20,7 +20,7 @@ code = records.codes(bits, records.sample(run["vdd"], instants))
 print(f"dc_mean = {records.mean_output(code[SETTLE:]):.6f}")
 
 # START-UP OF BOTH INTEGRATORS' OUTPUT COMMON MODES
-ends = RAMP + PERIOD * np.arange(1, SETTLE + AVERAGE + 1) - 3e-9
+ends = edges - 3e-9
 vcm = records.sample(run["cm"], ends)
 errors = [0.5 * (records.sample(run[p], ends) + records.sample(run[n], ends)) - vcm
           for p, n in (("v1p", "v1n"), ("v2p", "v2n"))]

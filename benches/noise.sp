@@ -1,7 +1,7 @@
 * Wursa input-referred in-band noise, an estimate from .noise per phase
 .include ../circuits/integrator1.spice
 
-.param period=195.3125n osr=128
+.param period=195.3125n
 .param vrefp=1.0571 vrefm=0.1429 vcm=0.6
 
 * SUPPLY, REFERENCES AND BIAS

@@ -77,7 +77,6 @@ let held = held + (v(bpp6) - v(xdac.topp)) - (v(bpn6) - v(xdac.topn))
 let held = held + (v(bpp7) - v(xdac.topp)) - (v(bpn7) - v(xdac.topn))
 let held = held + (v(bpp8) - v(xdac.topp)) - (v(bpn8) - v(xdac.topn))
 let held = held / 8
-set wr_singlescale
 wrdata sampler_record.txt held v(ph1) v(ph2)
 .endc
 

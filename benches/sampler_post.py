@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from wursa import records
 from wursa.spectrum import sfdr_db
 
 PERIOD = 195.3125e-9
@@ -20,13 +21,11 @@ def crossing(time, wave, level, after, rising):
     return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
 
 
-record = Path(os.environ["SIGNOFF_DIR"], "sampler_record.txt")
-try:
-    time, held, ph1, ph2 = np.loadtxt(record, skiprows=1, unpack=True)
-except (OSError, ValueError) as error:
-    sys.exit(f"cannot read {record}: {error}")
+run = records.read_wrdata(Path(os.environ["SIGNOFF_DIR"], "sampler_record.txt"), ["held", "ph1", "ph2"])
+time, held = run["held"]
+ph1, ph2 = run["ph1"][1], run["ph2"][1]
 if time[-1] < (START_CYCLES + SAMPLES) * PERIOD * 0.999:
-    sys.exit(f"{record} ends at {time[-1]:.4g} s, before the last sample")
+    sys.exit(f"the sampler record ends at {time[-1]:.4g} s, before the last sample")
 
 # Sample midway between PH1 falling and PH2 rising, both at half swing.
 half = 0.5 * ph1.max()

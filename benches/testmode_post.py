@@ -14,7 +14,8 @@ run = records.read_wrdata(folder / "testmode.txt", names)
 
 # INPUT AT EACH SAMPLING INSTANT, DECISION AT THE END OF THE SAME CYCLE
 starts = RAMP + PERIOD * np.arange(LEAD, LEAD + STEPS)
-sampled = records.sample(run["inp"], starts + PERIOD / 2 - 3e-9) - records.sample(run["inn"], starts + PERIOD / 2 - 3e-9)
+held = starts + PERIOD / 2 - 3e-9
+sampled = records.sample(run["inp"], held) - records.sample(run["inn"], held)
 ends = starts + PERIOD - 3e-9
 supply = records.sample(run["vdd"], ends)
 outputs = np.array([records.codes([records.sample(run[f"t{j}"], ends)], supply) for j in range(1, 8)]).T
