@@ -1,8 +1,9 @@
 # Design failures
 
 Each entry is a failure met while building the first whole circuit, with
-its cause and the fix. Figures are from the schematic at the typical corner
-unless an entry says otherwise.
+its cause and the fix. Every figure is from the schematic, read from the
+bench that each entry names (`signoff sim` at tt, or the whole `signoff run`
+for the corner entries).
 
 ## PMOS input pair of ota1 out of headroom
 
@@ -17,7 +18,8 @@ unless an entry says otherwise.
 ## Flicker noise of the folding sources
 
 - Seen: `noise` read 52 uV against 18 uV. The first OTA's own noise from
-  10 Hz to 20 kHz was 21 uV, and a per-device breakdown at 10 Hz put the
+  10 Hz to 20 kHz was 21 uV, and a per-device .noise breakdown of ota1 alone
+at 10 Hz (a side run in ngspice, not kept as a bench) put the
   PMOS top sources (36/0.5 um) first and the NMOS sinks (8/1 um) second,
   ahead of the 192 um2 input devices.
 - Cause: short current sources at gm/ID near 10 carry as much gm as the
