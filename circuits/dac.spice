@@ -1,3 +1,5 @@
+.include boost.spice
+
 .subckt dac BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPP7 BPP8 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6 BPN7 BPN8
 + SUMP SUMN VREFP VREFM VCM
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
@@ -10,8 +12,8 @@ xph2d_n ph2d_n PH2D VDD VSS sg13g2_inv_2   $ drives the eight idle gates
 * A mid-rail transmission gate is nearly open at ss_cold (1.08 V, -40 C,
 * 76 kohm um for the PMOS at 0.6 V), so the top-plate NMOS switches get a
 * gate held at VCM + VDD instead, which keeps them near 3 kohm um.
-xboost_ph1e ph1e_gate PH1E VCM VDD VSS dac_boost
-xboost_ph2 ph2_gate PH2 VCM VDD VSS dac_boost
+xboost_ph1e ph1e_gate PH1E VCM VDD VSS boost
+xboost_ph2 ph2_gate PH2 VCM VDD VSS boost
 xtopp_vcm TOPP ph1e_gate VCM VSS sg13_lv_nmos w=10u l=0.13u ng=5
 xtopn_vcm TOPN ph1e_gate VCM VSS sg13_lv_nmos w=10u l=0.13u ng=5
 xtopp_sum TOPP ph2_gate SUMP VSS sg13_lv_nmos w=10u l=0.13u ng=5
@@ -59,27 +61,3 @@ xidle_n BPP idle_on BPN VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ the plates sit ne
 xidle_p BPP idle_n BPN VDD sg13_lv_pmos w=4u l=0.13u ng=2   $ PMOS half, four times wider for equal conductance
 
 .ends dac_unit
-
-.subckt dac_boost GATE PHASE VCM VDD VSS
-
-xphase_n phase_n PHASE VDD VSS sg13g2_inv_1
-
-* BOOST CAPACITOR
-* 296 fF against about 60 fF of switch gates and junctions.
-xboost boost_top boost_bottom cap_cmim w=14u l=14u   $ 296 fF
-cboost_bottom boost_bottom VSS 9f                      $ bottom-plate estimate, 3%
-
-* RECHARGE
-xcharge boost_top GATE VDD boost_top sg13_lv_pmos w=1u l=0.13u ng=1   $ as in the sampler
-xbottom_reset boost_bottom phase_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ as in the sampler
-xgate_cascode GATE VDD gate_low VSS sg13_lv_nmos w=2u l=0.13u ng=2   $ twice the sampler's, the gate load of 20 um of switches is larger
-xgate_reset gate_low phase_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2   $ as xgate_cascode
-
-* BOOST
-xtop_switch GATE boost_gate boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=2   $ as in the sampler
-xtop_off boost_gate PHASE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   $ minimum, drives one gate
-xtop_start boost_gate PHASE boost_bottom VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives one gate
-xtop_hold boost_gate GATE boost_bottom VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum, drives one gate
-xinput VCM GATE boost_bottom VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ lifts the boost capacitor to VCM
-
-.ends dac_boost
