@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl sim-typ testmode test pytest logic-tb layout extract model clean
+.PHONY: all tables rtl sim-typ testmode crossings test pytest logic-tb layout extract model clean
 
 all: tables rtl
 
@@ -29,14 +29,32 @@ benches/testmode_ramp.inc: benches/make_testmode_ramp.py
 	$(PYTHON) $<
 
 # SIMULATION
+# The modulator bench runs 222 clock cycles after its supply ramp.
 sim-typ: rtl
-	$(SIGNOFF) sim signoff/wursa.toml modulator --corner tt > build/sim-typ.log 2>&1 || true
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/wursa.toml modulator --corner tt --out build/sim-typ > build/sim-typ.log 2>&1 & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+		sleep 30; \
+		grep -ho 'cycle [0-9]*' build/sim-typ/spec/modulator/tt/run.log 2>/dev/null | tail -n 1 | sed 's/$$/ of 222/'; \
+	done; wait $$run || true
 	@cat build/sim-typ.log
 	@grep -q 'dc_mean=' build/sim-typ.log || { echo "the modulator run printed no dc_mean" >&2; exit 1; }
 	@grep -o 'dc_mean=[-+0-9.e]*' build/sim-typ.log | sed 's/dc_mean=/mean output code at +0.3 V, 1.2 V, 27 C: /'
 
 testmode: rtl benches/testmode_ramp.inc
 	$(SIGNOFF) sim signoff/wursa.toml testmode --corner tt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges; outside CI.
+CROSSING_BENCHES := boost clkgen summing stability noise sampler
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim crossings/wursa.toml $$bench --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+		grep "^$$bench " build/crossings/$$bench.log || { echo "$$bench printed no figures" >&2; exit 1; }; \
+	done
 
 # TESTS
 pytest:

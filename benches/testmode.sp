@@ -1,8 +1,16 @@
 * Wursa test mode: integrators in reset, DAC gated, input ramp
 .include ../circuits/wursa.spice
 
-.param period=195.3125n ramp=1u lead=4 steps=100
-.param vrefp=1.0571 vrefm=0.1429 vcm=0.6 span=1.7
+.param period=195.3125n ramp=1u
+.param vrefp=1.0571 vrefm=0.1429 vcm=0.6
+
+* INPUT STAIRCASE
+* Each side runs from VREFM to VREFP, one step a cycle. A step moves three
+* quarters into its cycle, after the decision, so the next sampling phase
+* sees a settled input.
+.include testmode_ramp.inc
+rinp inp_src inp 50
+rinn inn_src inn 50
 .param tstop={ramp + (lead + steps) * period}
 
 * SUPPLY AND REFERENCES THROUGH 50 OHM
@@ -16,13 +24,6 @@ vcm cm_src 0 pwl(0 0 {ramp} {vcm})
 rcm cm_src cm 50
 ibias 0 ibias pwl(0 0 {ramp} 10u)
 ribias ibias 0 10meg
-
-* INPUT STAIRCASE
-* Each step lasts one cycle and moves three quarters into it, after the decision, so the
-* next sampling phase sees a settled input.
-.include testmode_ramp.inc
-rinp inp_src inp 50
-rinn inn_src inn 50
 
 * CLOCK AND CONTROLS
 vclk clk_src 0 pulse(0 {vdd} {ramp} 0.5n 0.5n {period/2 - 0.5n} {period})
@@ -41,7 +42,11 @@ cd2 d2 0 20f
 
 .tran 2n {tstop}
 
+.options klu
+
 .control
+* Raise the analog trtol that d_cosim lowers to 1. At 7 the supply ramp stalls at ss_cold.
+set xtrtol=5
 save inp inn vdd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
 run
 wrdata testmode.txt v(inp) v(inn) v(vdd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.make_testmode_ramp import LEAD, PERIOD, RAMP, STEPS, VREFM, VREFP
 from wursa import records, transitions
 
-PERIOD, RAMP, LEAD, STEPS = 195.3125e-9, 1e-6, 4, 100
-STEP = 0.9143 / 4
+STEP = (VREFP - VREFM) / 4
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 names = ["inp", "inn", "vdd"] + [f"t{j}" for j in range(1, 8)]

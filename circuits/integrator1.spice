@@ -1,5 +1,3 @@
-.include switch.spice
-
 .subckt integrator1 VINP VINN XP XN V1P V1N VREFP VREFM VCM IBIAS
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
 + PH1 PH1B PH1E PH2 PH2D TM_RST VDD VSS
@@ -20,7 +18,5 @@ cwirep SUMP VSS 10f                         $ wire load estimate
 cwiren SUMN VSS 10f
 
 * TEST-MODE RESET
-xrstb TM_RSTB TM_RST VDD VSS sg13g2_inv_1
-xrstp SUMP V1P TM_RST TM_RSTB VDD VSS wursa_switch
-xrstn SUMN V1N TM_RST TM_RSTB VDD VSS wursa_switch
+xrst SUMP V1P SUMN V1N TM_RST PH1 PH2 VCM VDD VSS wursa_reset
 .ends integrator1

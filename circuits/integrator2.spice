@@ -1,23 +1,23 @@
-.include switch.spice
-
-.subckt integrator2 V1P V1N V2P V2N VCM IBIAS PH1 PH1B PH2 TM_RST VDD VSS
-* PHASE COMPLEMENTS
-xph2b PH2B PH2 VDD VSS sg13g2_inv_1
-xrstb TM_RSTB TM_RST VDD VSS sg13g2_inv_1
+.subckt integrator2 V1P V1N V2P V2N VCM IBIAS PH1 PH2 TM_RST VDD VSS
+* SWITCH GATES
+* Every switch here passes a level near VCM, where a transmission gate is
+* nearly off at ss_cold, so each is an NMOS with its gate boosted to VCM + VDD.
+xboost1 gate1 PH1 VCM VDD VSS boost
+xboost2 gate2 PH2 VCM VDD VSS boost
 
 * SAMPLING CAPACITORS CS2
 xcsp TOPP BOTP cap_cmim w=12.85u l=12.85u   $ 250 fF, gain Cs2/Cint2 = 1
 xcsn TOPN BOTN cap_cmim w=12.85u l=12.85u
 cbotp BOTP VSS 7.5f                          $ MIM bottom-plate estimate, 3%
 cbotn BOTN VSS 7.5f
-xs1p V1P BOTP PH1 PH1B VDD VSS wursa_switch
-xs1n V1N BOTN PH1 PH1B VDD VSS wursa_switch
-xs2p BOTP VCM PH2 PH2B VDD VSS wursa_switch
-xs2n BOTN VCM PH2 PH2B VDD VSS wursa_switch
-xs3p TOPP VCM PH1 PH1B VDD VSS wursa_switch
-xs3n TOPN VCM PH1 PH1B VDD VSS wursa_switch
-xs4p TOPP SUMP PH2 PH2B VDD VSS wursa_switch
-xs4n TOPN SUMN PH2 PH2B VDD VSS wursa_switch
+xs1p V1P gate1 BOTP VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ about 2 kohm at VGS = VDD, 0.5 ns into Cs2
+xs1n V1N gate1 BOTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs2p BOTP gate2 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs2n BOTN gate2 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs3p TOPP gate1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs3n TOPN gate1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs4p TOPP gate2 SUMP VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs4n TOPN gate2 SUMN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * OTA AND INTEGRATING CAPACITORS
 xota SUMN SUMP V2P V2N VCM IBIAS PH1 PH2 VDD VSS ota2
@@ -29,6 +29,5 @@ cwirep SUMP VSS 5f                           $ wire load estimate
 cwiren SUMN VSS 5f
 
 * TEST-MODE RESET
-xrstp SUMP V2P TM_RST TM_RSTB VDD VSS wursa_switch
-xrstn SUMN V2N TM_RST TM_RSTB VDD VSS wursa_switch
+xrst SUMP V2P SUMN V2N TM_RST PH1 PH2 VCM VDD VSS wursa_reset
 .ends integrator2

@@ -1,3 +1,4 @@
+.include reset.spice
 .include integrator1.spice
 .include integrator2.spice
 
@@ -17,7 +18,7 @@ xpm2 IBIAS2 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to ota2
 xint1 VINP VINN XP XN V1P V1N VREFP VREFM VCM IBIAS1
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
 + PH1 PH1B PH1E PH2 PH2D TM_RST VDD VSS integrator1
-xint2 V1P V1N V2P V2N VCM IBIAS2 PH1 PH1B PH2 TM_RST VDD VSS integrator2
+xint2 V1P V1N V2P V2N VCM IBIAS2 PH1 PH2 TM_RST VDD VSS integrator2
 xcore XP XN V1P V1N V2P V2N VREFP VREFM VCM PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS core
 
 * AVERAGING LOGIC

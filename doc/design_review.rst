@@ -100,3 +100,96 @@ now, or the pending row that waits for the step that brings it.
      - minor
      - Budget of 0.35 LSB with preamplifiers of 5 mV offset sigma.
      - ``testmode_error`` with three fixed-seed mismatch samples
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed from its netlists, the records of its CI
+run at the three corners (schematic) and short reruns of the summing bench and
+of a cut of the modulator. The rows below give the failing case each finding
+started from and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Transmission gates passing levels near VCM are nearly off at ss_cold: summing
+       alpha 31.7% off, start-up 185 cycles, a 50 ns test-mode reset across Cint1.
+     - serious
+     - Every switch that passes a level near VCM is an NMOS with its gate boosted to
+       VCM + VDD by the shared ``boost`` cell (core, integrator2, both CMFBs, the
+       test-mode resets). The test-mode resets run as two switches, one boosted in
+       each phase, so every boosted gate is refreshed each cycle. The Cc cross
+       switches, whose plates swing past the oxide limit, keep a wider drive.
+     - ``boost_gate_level`` at ss_cold and ``boost_gate_source`` at every corner
+       (``boost`` bench); ``summing_gain_error`` and ``startup`` at every corner;
+       the crossings
+   * - R13
+     - The preamplifier's gain of about 1.5 moves the outer thresholds at ff_hot by
+       0.19 LSB with no mismatch, and one sample by more than 0.72 LSB.
+     - serious
+     - A preamplifier with a gain of 4 or more, linear to 0.25 V on each pair at
+       every corner, biased from IBIAS.
+     - ``testmode_error`` and ``testmode_transitions`` at every corner with three
+       samples; the summing bench's ``code_errors``
+   * - R14
+     - The test-mode ramp spanned 3.72 D a side, a missing transition was not
+       counted as an error, and the ramp began inside start-up.
+     - serious
+     - The ramp runs from VREFM to VREFP a side (4 D either side) in 110 steps of
+       0.073 LSB after a lead of 24 cycles, and a missing transition makes the
+       worst error infinite.
+     - ``testmode``; ``test_missing_threshold_makes_the_error_infinite``
+   * - R15
+     - Integrating-phase noise of 13.6 uV at tt and 17.7 uV at ff_hot, from the
+       first OTA's folding devices.
+     - serious
+     - ota1's folding sources and sinks at low gm/ID and its input pair at high
+       gm/ID. The noise bench prints each term it sums.
+     - ``in_band_noise`` at every corner
+   * - R16
+     - CI took 64.6 min on 8 cores, and ngspice lowers trtol to 1 with d_cosim.
+     - serious
+     - ``set xtrtol`` and KLU in the long decks, points per cycle counted, progress
+       printed by ``make sim-typ``. Registering the averaging outputs once a cycle
+       is not done, because the logic has only the PH1 clock.
+     - CI wall time and points per cycle in the README
+   * - R17
+     - The noise, stability and sampler benches reached their operating point only
+       through the transient fallback.
+     - minor
+     - Initial conditions from the settled transient, checked against it.
+     - those benches' logs
+   * - R18
+     - Two summing cases could not judge a decision (W on or 0.06 LSB from a
+       threshold).
+     - minor
+     - Cases at least 0.25 LSB from every threshold, both signs, and a count of
+       wrong codes.
+     - ``summing`` (``code_errors``)
+   * - R19
+     - At ff_hot the first OTA's large input pair adds about 9 uV by itself.
+     - serious
+     - A smaller input pair at higher gm/ID and folding devices at lower current,
+       with the first OTA's swing at 1.08 V checked against V1's peak.
+     - ``in_band_noise`` at ff_hot; V1 swing at ss_cold in the modulator run
+   * - R20
+     - The averaging outputs are combinational from the code, so the flow's slack
+       rows pass whatever the logic's delay.
+     - serious
+     - The flow constrains code to unit outputs, and the d_cosim delay is the flow's
+       slow figure.
+     - ``flow_slack_slow``, ``flow_slack_fast`` (pending with the flow)
+   * - R21
+     - The summing bench strobed at a fixed 4.25 ns after PH2, and the logic's power
+       was left out.
+     - minor
+     - The summing bench takes its phases from ``clkgen``. The flow's power estimate
+       for the logic goes into the datasheet.
+     - ``summing``; datasheet (pending with the flow)

@@ -22,4 +22,11 @@ module dwa_cosim (
   // The flow's delay from therm to the unit outputs at the slow library, 4 ns, is put in here.
   assign #4 outputs = {pos, neg, code};
 
+  // PROGRESS
+  int cycles = 0;
+  always @(posedge inputs[9]) begin
+    cycles <= cycles + 1;
+    if ((cycles + 1) % 10 == 0) $display("dwa_cosim: cycle %0d", cycles + 1);
+  end
+
 endmodule

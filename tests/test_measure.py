@@ -76,6 +76,16 @@ def test_offset_threshold_is_the_worst_in_both_orders():
             assert worst == pytest.approx(0.06 / 0.2286, abs=0.03)
 
 
+def test_missing_threshold_makes_the_error_infinite():
+    ramp = np.linspace(-0.9, 0.9, 101)
+    outputs = comparators(ramp)
+    outputs[:, 6] = 0
+    found = transitions.find(ramp, outputs)
+    worst, count = transitions.errors_lsb(found, IDEAL, 0.2286)
+    assert count == 6
+    assert worst == float("inf")
+
+
 def test_swapped_edge_is_not_counted():
     ramp = np.linspace(-0.9, 0.9, 101)
     outputs = comparators(ramp)

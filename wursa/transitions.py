@@ -40,10 +40,14 @@ def find(inputs, outputs):
 
 
 def errors_lsb(found, ideal, lsb):
-    """Worst |found - ideal| in LSB over the thresholds found, and how many were found."""
+    """Worst |found - ideal| in LSB, and how many were found.
+
+    A missing threshold makes the worst error infinite, because its error is
+    at least the distance from the ideal to the end of the ramp.
+    """
     if lsb <= 0:
         raise ValueError("the LSB must be positive")
-    if not found:
-        return float("inf"), 0
+    if len(found) < len(ideal):
+        return float("inf"), len(found)
     worst = max(abs(value - ideal[j]) / lsb for j, value in found.items())
     return worst, len(found)

@@ -135,3 +135,12 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Cause: `python3 benches/x.py` puts `benches/` first on the module path,
   not the project root.
 - Fix: the benches' scripts run as `python3 -m benches.x` from the root.
+
+## Supply ramp stalls with the analog trtol restored
+
+- Seen: a 36-cycle cut of `modulator` at ss_cold with `set xtrtol=7` and
+  KLU stopped with "timestep too small" at 2.09 us, in the fifth cycle,
+  about 17 ns into PH2 when the DAC bottom plates switch.
+- Cause: not found. The same cut with `xtrtol=5` ran through, and without
+  KLU it stopped earlier with "time reversal" in the Icarus shim at 0.69 us.
+- Fix: the modulator and test-mode decks set `xtrtol=5` with KLU.
