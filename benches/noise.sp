@@ -1,11 +1,12 @@
 * Wursa input-referred in-band noise, an estimate from .noise per phase
 .include ../circuits/integrator1.spice
+.include cmfb_follower.inc
 
 .param period=195.3125n
 .param vrefp=1.0571 vrefm=0.1429 vcm=0.6
 
 * SUPPLY, REFERENCES AND BIAS
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 vrefp refp_src 0 {vrefp}
 rrefp refp_src refp 50
 vrefm refm_src 0 {vrefm}
@@ -71,7 +72,8 @@ ccn_b sumn_b 0 40f
 
 * FLOATING NODES
 * Each node that only sees capacitors gets 1 Gohm to the value the transient
-* left on it in the phase under test. The paths are VCCS conductances,
+* left on it in the phase under test. The boosted CMFB gates take 1 Mohm,
+* because leakage at 125 C pulls them 0.6 V down on 1 Gohm. The paths are VCCS conductances,
 * which are noiseless, so they add no low-frequency noise of their own.
 .subckt fix tie level g=1n
 gpath tie level tie level {g}
@@ -89,6 +91,14 @@ xf9 xint.bpp8 f9 fix
 xf10 xint.bpn8 f10 fix
 xf11 xp f11 fix
 xf12 xn f12 fix
+xf13 xint.xota.xcmfb.ph1_gate f13 fix g=1u
+xf14 xint.xota.xcmfb.ph2_gate f14 fix g=1u
+xf15 xint.xota.xcmfb.xboost1.boost_top f15 fix g=1u
+xf16 xint.xota.xcmfb.xboost2.boost_top f16 fix g=1u
+xf17 xota.xcmfb.ph1_gate f17 fix g=1u
+xf18 xota.xcmfb.ph2_gate f18 fix g=1u
+xf19 xota.xcmfb.xboost1.boost_top f19 fix g=1u
+xf20 xota.xcmfb.xboost2.boost_top f20 fix g=1u
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
@@ -101,6 +111,14 @@ vf9 f9 0 0
 vf10 f10 0 0
 vf11 f11 0 0
 vf12 f12 0 0
+vf13 f13 0 0
+vf14 f14 0 0
+vf15 f15 0 0
+vf16 f16 0 0
+vf17 f17 0 0
+vf18 f18 0 0
+vf19 f19 0 0
+vf20 f20 0 0
 
 * OTA INPUTS AND CMFB NODES
 * These take 1 Mohm, because the gate current of the large input pair and
@@ -115,10 +133,8 @@ xfb_p xint.sump v1p fix g=1u
 xfb_n xint.sumn v1n fix g=1u
 xfb_pb sump_b v1p_b fix g=1u
 xfb_nb sumn_b v1n_b fix g=1u
-xcm xint.xota.cmc cmc_target fix g=1u
-xcm_b xota.cmc cmc_target_b fix g=1u
-bcmc cmc_target 0 v = v(xint.xota.vbref) + (v(v1p) + v(v1n)) / 2 - v(cm)
-bcmc_b cmc_target_b 0 v = v(xota.vbref) + (v(v1p_b) + v(v1n_b)) / 2 - v(cm)
+xfollow xint.xota.cmc v1p v1n xint.xota.vbref cm cmfb_follower
+xfollow_b xota.cmc v1p_b v1n_b xota.vbref cm cmfb_follower
 
 * CHARGE PROBES
 * Mean voltage across the sixteen units after sampling, and the voltage
@@ -135,19 +151,26 @@ bintegrate integrate 0 v = v(v1p) - v(xint.sump) - v(v1n) + v(xint.sumn)
 set noaskquit
 save xint.xsp.gate xint.xsn.gate xint.xsp.boost_top xint.xsn.boost_top xint.xdac.ph1e_gate xint.xdac.ph2_gate
 + xint.xdac.xboost_ph1e.boost_top xint.xdac.xboost_ph2.boost_top xint.bpp8 xint.bpn8 xp xn
++ xint.xota.xcmfb.ph1_gate xint.xota.xcmfb.ph2_gate xint.xota.xcmfb.xboost1.boost_top xint.xota.xcmfb.xboost2.boost_top xota.xcmfb.ph1_gate xota.xcmfb.ph2_gate xota.xcmfb.xboost1.boost_top xota.xcmfb.xboost2.boost_top
++ xint.xota.cmc xint.xota.vbref xota.cmc xota.vbref v1p_b v1n_b
 + v1p v1n vdd
-tran 0.5n 3125n
+* The transient starts from the supply ramp with every node at zero, because
+* its own operating point only converges through ngspice's transient fallback.
+tran 0.5n 3125n uic
 delete all
 
 * SETTLED VALUES
 * Mid-sampling and mid-integration of the last cycle.
 let supply = v(vdd)[length(v(vdd)) - 1]
-let sampled = vector(12)
-let integrated = vector(12)
+let sampled = vector(20)
+let integrated = vector(20)
 let t_sample = 15 * 195.3125e-9 + 50e-9
 let t_integrate = 15 * 195.3125e-9 + 150e-9
+let t_integrate_end = t_integrate + 20e-9
+let outcm_b = (v(v1p_b) + v(v1n_b)) / 2
 let k = 0
 foreach node xint.xsp.gate xint.xsn.gate xint.xsp.boost_top xint.xsn.boost_top xint.xdac.ph1e_gate xint.xdac.ph2_gate xint.xdac.xboost_ph1e.boost_top xint.xdac.xboost_ph2.boost_top xint.bpp8 xint.bpn8 xp xn
++ xint.xota.xcmfb.ph1_gate xint.xota.xcmfb.ph2_gate xint.xota.xcmfb.xboost1.boost_top xint.xota.xcmfb.xboost2.boost_top xota.xcmfb.ph1_gate xota.xcmfb.ph2_gate xota.xcmfb.xboost1.boost_top xota.xcmfb.xboost2.boost_top
   let value = -99
   meas tran value find v($node) at=$&t_sample
   let sampled[k] = value
@@ -170,9 +193,29 @@ if v1p_settled < -98 or v1n_settled < -98
 end
 let v1_settled = (v1p_settled + v1n_settled) / 2
 
+* FOLLOWER OFFSETS
+let cmc_settled = -99
+let vbref_settled = -99
+let cmc_settled_b = -99
+let vbref_settled_b = -99
+let v1_settled_b = -99
+meas tran cmc_settled avg v(xint.xota.cmc) from=$&t_integrate to=$&t_integrate_end
+meas tran vbref_settled avg v(xint.xota.vbref) from=$&t_integrate to=$&t_integrate_end
+meas tran cmc_settled_b avg v(xota.cmc) from=$&t_integrate to=$&t_integrate_end
+meas tran vbref_settled_b avg v(xota.vbref) from=$&t_integrate to=$&t_integrate_end
+meas tran v1_settled_b avg outcm_b from=$&t_integrate to=$&t_integrate_end
+if cmc_settled < -98 or vbref_settled < -98 or cmc_settled_b < -98 or vbref_settled_b < -98 or v1_settled_b < -98
+  echo measure failed at a CMFB node
+  quit 1
+end
+let offset = cmc_settled - vbref_settled - v1_settled + 0.6
+alter v.xfollow.voffset dc = $&offset
+let offset = cmc_settled_b - vbref_settled_b - v1_settled_b + 0.6
+alter v.xfollow_b.voffset dc = $&offset
+
 * SAMPLING PHASE
 let k = 0
-foreach source vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12
+foreach source vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf15 vf16 vf17 vf18 vf19 vf20
   let value = sampled[k]
   alter $source dc = $&value
   let k = k + 1
@@ -190,7 +233,7 @@ alter vph2d dc = $&supply
 alter vpos dc = $&supply
 alter vneg dc = $&supply
 let k = 0
-foreach source vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12
+foreach source vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf15 vf16 vf17 vf18 vf19 vf20
   let value = integrated[k]
   alter $source dc = $&value
   let k = k + 1
@@ -208,15 +251,19 @@ set ota_total = "$&inoise_total"
 setplot tran1
 
 * IN-BAND ESTIMATE
-* Sampled noise is white up to fs/2, so 1/OSR of it lies in the band. The
-* OTA's own noise from 10 Hz to 20 kHz refers to the input at gain Cs/Cint = 1.
+* noise_uv is the root sum of three terms. The sampling-phase kT/C and the
+* integrating-phase noise (switches, units and ota1, each integrated from
+* 10 Hz to 20 GHz) are white up to fs/2, so 1/OSR of each lies in the band.
+* The third is the OTA's own noise from 10 Hz to 20 kHz with its flicker,
+* referred to the input at gain Cs/Cint = 1.
 let osr = 128
 let sample_uv = 1e6 * $sample_total / sqrt(osr)
 let integrate_uv = 1e6 * $integrate_total / sqrt(osr)
 let ota_inband_uv = 1e6 * $ota_total
 let noise_uv = sqrt(sample_uv^2 + integrate_uv^2 + ota_inband_uv^2)
 let v1_op_mv = 1000 * ($v1_op - v1_settled)
-let v1b_op = $v1b_op
-print sample_uv integrate_uv ota_inband_uv v1_op_mv v1b_op noise_uv
+let v1b_op_mv = 1000 * ($v1b_op - v1_settled_b)
+echo noise_uv sums sample_uv, integrate_uv and ota_inband_uv in quadrature
+print sample_uv integrate_uv ota_inband_uv v1_op_mv v1b_op_mv noise_uv
 .endc
 .end

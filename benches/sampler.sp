@@ -6,9 +6,9 @@ Wursa sampler linearity with the DAC units as load
 .param tone={3/(64*period)}
 
 * SUPPLIES AND REFERENCES
-vsupply_sampler vdd_sampler 0 {vdd}
-vsupply_dac vdd_dac 0 {vdd}
-vsupply_clock vdd_clock 0 {vdd}
+vsupply_sampler vdd_sampler 0 dc {vdd} pwl(0 0 20n {vdd})
+vsupply_dac vdd_dac 0 dc {vdd} pwl(0 0 20n {vdd})
+vsupply_clock vdd_clock 0 dc {vdd} pwl(0 0 20n {vdd})
 vrefp_src vrefp_src 0 1.0571
 vrefm_src vrefm_src 0 0.1429
 vcm_src vcm_src 0 0.6
@@ -53,7 +53,10 @@ csum_n sumn 0 500f                                     $ ota1 input pair estimat
 .control
 save v(ph1) v(ph2) v(xdac.topp) v(xdac.topn) v(bpp1) v(bpn1) v(bpp2) v(bpn2) v(bpp3) v(bpn3) v(bpp4) v(bpn4) v(bpp5) v(bpn5) v(bpp6) v(bpn6) v(bpp7) v(bpn7) v(bpp8) v(bpn8)
 + i(vsupply_sampler) i(vsupply_dac) i(vsupply_clock)
-tran 0.05n 13085.9375n 0 1n
+* The run starts from a supply ramp with every node at zero, because the
+* operating point of the clocked circuit only converges through ngspice's
+* transient fallback.
+tran 0.05n 13085.9375n 0 1n uic
 
 * SUPPLY OVER THE RECORD
 meas tran sampler_avg avg i(vsupply_sampler) from=585.9375n to=13085.9375n

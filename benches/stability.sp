@@ -11,14 +11,18 @@
 * source for the .ac runs. A clocked transient of 24 cycles settles the CMFB
 * first, with the inputs held to VCM through 200 kohm in place of the DAC
 * top-plate reset, and each source is then set to its node's transient value
-* in the phase under test (see PIN SOURCES below).
+* in the phase under test (see PIN SOURCES below). The transient starts from
+* a supply ramp with every node at zero (uic), because its own operating
+* point only converges through ngspice's transient fallback.
+
+.include cmfb_follower.inc
 
 .param period=195.3125n half={period/2}
 
 * SUPPLIES AND REFERENCES
-vdd vdd 0 {vdd}
-vdd1 vdd1 0 {vdd}
-vdd2 vdd2 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vdd1 vdd1 0 dc {vdd} pwl(0 0 20n {vdd})
+vdd2 vdd2 0 dc {vdd} pwl(0 0 20n {vdd})
 vcm vcmsrc 0 0.6
 
 * CLOCKS
@@ -110,8 +114,7 @@ rpinca1 xa1.cmc pinca1 1g
 vpinpa1 pinpa1 0 0.6
 vpinna1 pinna1 0 0.6
 vpinca1 pinca1 0 0.4
-bfola1 fola1 0 v = v(xa1.vbref) + (v(oa1p) + v(oa1n)) / 2 - v(cma1)
-rfola1 xa1.cmc fola1 1e15
+xfola1 xa1.cmc oa1p oa1n xa1.vbref cma1 cmfb_follower r=1e15
 
 * OTA1 DIFFERENTIAL, INTEGRATING PHASE
 * This instance has its own supply to read the OTA current.
@@ -130,8 +133,7 @@ rpincb1 xb1.cmc pincb1 1g
 vpinpb1 pinpb1 0 0.6
 vpinnb1 pinnb1 0 0.6
 vpincb1 pincb1 0 0.4
-bfolb1 folb1 0 v = v(xb1.vbref) + (v(ob1p) + v(ob1n)) / 2 - v(cmb1)
-rfolb1 xb1.cmc folb1 1e15
+xfolb1 xb1.cmc ob1p ob1n xb1.vbref cmb1 cmfb_follower r=1e15
 
 * OTA1 COMMON MODE, HOLD PHASE
 xac1 fc1p fc1n oc1p oc1n gc1 vbc1 ibc1 vdd 0 ota1_amp
@@ -148,8 +150,7 @@ rpincc1 fc1 pincc1 1g
 vpinpc1 pinpc1 0 0.6
 vpinnc1 pinnc1 0 0.6
 vpincc1 pincc1 0 0.4
-bfolc1 folc1 0 v = v(vbc1) + (v(oc1p) + v(oc1n)) / 2 - v(cmc1)
-rfolc1 fc1 folc1 1e15
+xfolc1 fc1 oc1p oc1n vbc1 cmc1 cmfb_follower r=1e15
 
 * OTA1 COMMON MODE, INTEGRATING PHASE
 xad1 fd1p fd1n od1p od1n gd1 vbd1 ibd1 vdd 0 ota1_amp
@@ -166,8 +167,7 @@ rpincd1 fd1 pincd1 1g
 vpinpd1 pinpd1 0 0.6
 vpinnd1 pinnd1 0 0.6
 vpincd1 pincd1 0 0.4
-bfold1 fold1 0 v = v(vbd1) + (v(od1p) + v(od1n)) / 2 - v(cmd1)
-rfold1 fd1 fold1 1e15
+xfold1 fd1 od1p od1n vbd1 cmd1 cmfb_follower r=1e15
 
 * OTA2 DIFFERENTIAL, HOLD PHASE
 xa2 ga2p ga2n oa2p oa2n cma2 iba2 ph1h ph2h vdd 0 ota2
@@ -185,8 +185,7 @@ rpinca2 xa2.cmc pinca2 1g
 vpinpa2 pinpa2 0 0.6
 vpinna2 pinna2 0 0.6
 vpinca2 pinca2 0 0.4
-bfola2 fola2 0 v = v(xa2.vbref) + (v(oa2p) + v(oa2n)) / 2 - v(cma2)
-rfola2 xa2.cmc fola2 1e15
+xfola2 xa2.cmc oa2p oa2n xa2.vbref cma2 cmfb_follower r=1e15
 
 * OTA2 DIFFERENTIAL, INTEGRATING PHASE
 xb2 gb2p gb2n ob2p ob2n cmb2 ibb2 ph1i ph2i vdd2 0 ota2
@@ -204,8 +203,7 @@ rpincb2 xb2.cmc pincb2 1g
 vpinpb2 pinpb2 0 0.6
 vpinnb2 pinnb2 0 0.6
 vpincb2 pincb2 0 0.4
-bfolb2 folb2 0 v = v(xb2.vbref) + (v(ob2p) + v(ob2n)) / 2 - v(cmb2)
-rfolb2 xb2.cmc folb2 1e15
+xfolb2 xb2.cmc ob2p ob2n xb2.vbref cmb2 cmfb_follower r=1e15
 
 * OTA2 COMMON MODE, HOLD PHASE
 xac2 fc2p fc2n oc2p oc2n gc2 vbc2 ibc2 vdd 0 ota2_amp
@@ -222,8 +220,7 @@ rpincc2 fc2 pincc2 1g
 vpinpc2 pinpc2 0 0.6
 vpinnc2 pinnc2 0 0.6
 vpincc2 pincc2 0 0.4
-bfolc2 folc2 0 v = v(vbc2) + (v(oc2p) + v(oc2n)) / 2 - v(cmc2)
-rfolc2 fc2 folc2 1e15
+xfolc2 fc2 oc2p oc2n vbc2 cmc2 cmfb_follower r=1e15
 
 * OTA2 COMMON MODE, INTEGRATING PHASE
 xad2 fd2p fd2n od2p od2n gd2 vbd2 ibd2 vdd 0 ota2_amp
@@ -240,8 +237,56 @@ rpincd2 fd2 pincd2 1g
 vpinpd2 pinpd2 0 0.6
 vpinnd2 pinnd2 0 0.6
 vpincd2 pincd2 0 0.4
-bfold2 fold2 0 v = v(vbd2) + (v(od2p) + v(od2n)) / 2 - v(cmd2)
-rfold2 fd2 fold2 1e15
+xfold2 fd2 od2p od2n vbd2 cmd2 cmfb_follower r=1e15
+
+* BOOSTED CMFB GATES
+* In the phase under test a boosted gate and its boost capacitor float. Each
+* takes 1 Mohm to the level the transient leaves on it, because leakage at
+* 125 C pulls them 0.6 V down on 1 Gohm.
+.subckt hold node
+rhold node level 1meg
+vlevel level 0 0
+.ends hold
+
+xhold_ph1a1 xa1.xcmfb.ph1_gate hold
+xhold_ph2a1 xa1.xcmfb.ph2_gate hold
+xhold_top1a1 xa1.xcmfb.xboost1.boost_top hold
+xhold_top2a1 xa1.xcmfb.xboost2.boost_top hold
+
+xhold_ph1b1 xb1.xcmfb.ph1_gate hold
+xhold_ph2b1 xb1.xcmfb.ph2_gate hold
+xhold_top1b1 xb1.xcmfb.xboost1.boost_top hold
+xhold_top2b1 xb1.xcmfb.xboost2.boost_top hold
+
+xhold_ph1c1 xcc1.ph1_gate hold
+xhold_ph2c1 xcc1.ph2_gate hold
+xhold_top1c1 xcc1.xboost1.boost_top hold
+xhold_top2c1 xcc1.xboost2.boost_top hold
+
+xhold_ph1d1 xcd1.ph1_gate hold
+xhold_ph2d1 xcd1.ph2_gate hold
+xhold_top1d1 xcd1.xboost1.boost_top hold
+xhold_top2d1 xcd1.xboost2.boost_top hold
+
+xhold_ph1a2 xa2.xcmfb.ph1_gate hold
+xhold_ph2a2 xa2.xcmfb.ph2_gate hold
+xhold_top1a2 xa2.xcmfb.xboost1.boost_top hold
+xhold_top2a2 xa2.xcmfb.xboost2.boost_top hold
+
+xhold_ph1b2 xb2.xcmfb.ph1_gate hold
+xhold_ph2b2 xb2.xcmfb.ph2_gate hold
+xhold_top1b2 xb2.xcmfb.xboost1.boost_top hold
+xhold_top2b2 xb2.xcmfb.xboost2.boost_top hold
+
+xhold_ph1c2 xcc2.ph1_gate hold
+xhold_ph2c2 xcc2.ph2_gate hold
+xhold_top1c2 xcc2.xboost1.boost_top hold
+xhold_top2c2 xcc2.xboost2.boost_top hold
+
+xhold_ph1d2 xcd2.ph1_gate hold
+xhold_ph2d2 xcd2.ph2_gate hold
+xhold_top1d2 xcd2.xboost1.boost_top hold
+xhold_top2d2 xcd2.xboost2.boost_top hold
 
 .control
 * BIAS REFERENCE AS FIRST GUESS
@@ -256,7 +301,7 @@ foreach loop a2 b2 c2 d2
 end
 
 * CLOCKED SETTLING
-tran 0.5n 4.6875u
+tran 0.5n 4.6875u uic
 let tlast = 23*195.3125e-9
 let hold_from = tlast + 60e-9
 let hold_to = tlast + 90e-9
@@ -282,6 +327,54 @@ foreach loop b1 d1 b2 d2
   meas tran inp_$loop avg v(f{$loop}p) from=$&int_from to=$&int_to
   meas tran inn_$loop avg v(f{$loop}n) from=$&int_from to=$&int_to
 end
+foreach loop a1 a2
+  meas tran vbref_$loop avg v(x{$loop}.vbref) from=$&hold_from to=$&hold_to
+  meas tran level avg v(x{$loop}.xcmfb.ph1_gate) from=$&hold_from to=$&hold_to
+  alter v.xhold_ph1{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.ph2_gate) from=$&hold_from to=$&hold_to
+  alter v.xhold_ph2{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.xboost1.boost_top) from=$&hold_from to=$&hold_to
+  alter v.xhold_top1{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.xboost2.boost_top) from=$&hold_from to=$&hold_to
+  alter v.xhold_top2{$loop}.vlevel dc = level
+end
+foreach loop b1 b2
+  meas tran vbref_$loop avg v(x{$loop}.vbref) from=$&int_from to=$&int_to
+  meas tran level avg v(x{$loop}.xcmfb.ph1_gate) from=$&int_from to=$&int_to
+  alter v.xhold_ph1{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.ph2_gate) from=$&int_from to=$&int_to
+  alter v.xhold_ph2{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.xboost1.boost_top) from=$&int_from to=$&int_to
+  alter v.xhold_top1{$loop}.vlevel dc = level
+  meas tran level avg v(x{$loop}.xcmfb.xboost2.boost_top) from=$&int_from to=$&int_to
+  alter v.xhold_top2{$loop}.vlevel dc = level
+end
+foreach loop c1 c2
+  meas tran vbref_$loop avg v(vb$loop) from=$&hold_from to=$&hold_to
+  meas tran level avg v(xc{$loop}.ph1_gate) from=$&hold_from to=$&hold_to
+  alter v.xhold_ph1{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.ph2_gate) from=$&hold_from to=$&hold_to
+  alter v.xhold_ph2{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.xboost1.boost_top) from=$&hold_from to=$&hold_to
+  alter v.xhold_top1{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.xboost2.boost_top) from=$&hold_from to=$&hold_to
+  alter v.xhold_top2{$loop}.vlevel dc = level
+end
+foreach loop d1 d2
+  meas tran vbref_$loop avg v(vb$loop) from=$&int_from to=$&int_to
+  meas tran level avg v(xc{$loop}.ph1_gate) from=$&int_from to=$&int_to
+  alter v.xhold_ph1{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.ph2_gate) from=$&int_from to=$&int_to
+  alter v.xhold_ph2{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.xboost1.boost_top) from=$&int_from to=$&int_to
+  alter v.xhold_top1{$loop}.vlevel dc = level
+  meas tran level avg v(xc{$loop}.xboost2.boost_top) from=$&int_from to=$&int_to
+  alter v.xhold_top2{$loop}.vlevel dc = level
+end
+foreach loop a1 b1 c1 d1 a2 b2 c2 d2
+  let offset = cmc_$loop - vbref_$loop - outcm_$loop + 0.6
+  alter v.xfol{$loop}.voffset dc = offset
+end
 meas tran supply1 avg i(vdd1) from=$&tlast to=4.6875e-6
 meas tran supply2 avg i(vdd2) from=$&tlast to=4.6875e-6
 let ota1_supply_ua = -supply1*1e6
@@ -300,7 +393,7 @@ foreach loop a1 b1 c1 d1 a2 b2 c2 d2
   alter rpinp$loop resistance = 1e7
   alter rpinn$loop resistance = 1e7
   alter rpinc$loop resistance = 1e15
-  alter rfol$loop resistance = 1e6
+  alter r.xfol{$loop}.rfollow resistance = 1e6
 end
 op
 set opplot = $curplot
@@ -314,12 +407,39 @@ foreach loop c1 d1 c2 d2
   alter vpinc$loop dc = level
 end
 foreach loop a1 b1 c1 d1 a2 b2 c2 d2
-  alter rfol$loop resistance = 1e15
+  alter r.xfol{$loop}.rfollow resistance = 1e15
   alter rpinc$loop resistance = 1e6
+end
+op
+
+* GATE CURRENT CORRECTION
+* The sinks' gate current drops a fraction of a millivolt across the pin,
+* which moves the output common mode by 100 mV at ff_hot. One correction
+* step moves each pin source by that drop.
+set pinplot = $curplot
+foreach loop a1 b1 a2 b2
+  let level = {$opplot}.v(x{$loop}.cmc)
+  let correction = 2 * level - {$pinplot}.v(x{$loop}.cmc)
+  alter vpinc$loop dc = correction
+end
+foreach loop c1 d1 c2 d2
+  let level = {$opplot}.v(f$loop)
+  let correction = 2 * level - {$pinplot}.v(f$loop)
+  alter vpinc$loop dc = correction
 end
 op
 print v(oa1p) v(ob1p) v(oc1p) v(od1p) v(oa2p) v(ob2p) v(oc2p) v(od2p)
 print v(fa1p) v(fb1p) v(fc1p) v(fd1p) v(fa2p) v(fb2p) v(fc2p) v(fd2p)
+
+* OPERATING POINT AGAINST THE TRANSIENT
+let op_cm_error_mv = 0
+foreach loop a1 b1 c1 d1 a2 b2 c2 d2
+  let error = 1000 * abs((v(o{$loop}p) + v(o{$loop}n)) / 2 - tran1.outcm_$loop)
+  if error > op_cm_error_mv
+    let op_cm_error_mv = error
+  end
+end
+print op_cm_error_mv
 
 * RUN A, VOLTAGE INJECTION
 foreach loop a1 b1 a2 b2

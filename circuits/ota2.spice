@@ -1,3 +1,5 @@
+.include boost.spice
+
 .subckt ota2 INP INN OUTP OUTN VCM IBIAS PH1 PH2 VDD VSS
 xamp INP INN OUTP OUTN cmc vbref IBIAS VDD VSS ota2_amp
 xcmfb OUTP OUTN cmc VCM vbref PH1 PH2 VDD VSS ota2_cmfb
@@ -21,10 +23,10 @@ xinn foldp INN tail VSS sg13_lv_nmos w=16u l=0.5u ng=2
 * FOLDED CASCODE
 xtopp foldp pbias VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4         $ 20 uA, gm/ID 9.3 (pmos_vds0.6, L 0.5)
 xtopn foldn pbias VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=6u l=0.2u ng=2        $ 10 uA, fT 3.9 GHz (pmos_vds0.2, L 0.2)
-xpcasn OUTN pcas foldn VDD sg13_lv_pmos w=6u l=0.2u ng=2
-xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=3u l=0.2u ng=1        $ 10 uA, gm/gds 12 (nmos_vds0.2, L 0.2)
-xncasn OUTN ncas sinkn VSS sg13_lv_nmos w=3u l=0.2u ng=1
+xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=12u l=0.5u ng=2       $ 10 uA, gm/ID 15 and gm/gds 32 (pmos_vds0.2, L 0.5), for 46 dB at ff_hot
+xpcasn OUTN pcas foldn VDD sg13_lv_pmos w=12u l=0.5u ng=2
+xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=6u l=0.5u ng=1        $ 10 uA, gm/ID 17 (nmos_vds0.2, L 0.5), as long as the pair for gain
+xncasn OUTN ncas sinkn VSS sg13_lv_nmos w=6u l=0.5u ng=1
 xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=2u l=1u ng=2           $ 10 uA, gm/ID 9.6 (nmos_vds0.6, L 1)
 xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 cwirep OUTP VSS 5f                                             $ wire estimate
@@ -32,8 +34,9 @@ cwiren OUTN VSS 5f
 .ends ota2_amp
 
 .subckt ota2_cmfb OUTP OUTN CMC VCM VBREF PH1 PH2 VDD VSS
-xinv1 ph1b PH1 VDD VSS sg13g2_inv_1
-xinv2 ph2b PH2 VDD VSS sg13g2_inv_1
+* BOOSTED GATES
+xboost1 ph1_gate PH1 VCM VDD VSS boost
+xboost2 ph2_gate PH2 VCM VDD VSS boost
 
 * SENSE CAPACITORS
 xsensep CMC OUTP cap_cmim w=5u l=5u                            $ 38 fF, small beside Cint2
@@ -46,17 +49,16 @@ xrefp topp botp cap_cmim w=3.6u l=3.6u                         $ 20 fF, half the
 xrefn topn botn cap_cmim w=3.6u l=3.6u
 cbotrefp botp VSS 0.6f                                         $ bottom-plate estimate, 3%
 cbotrefn botn VSS 0.6f
-xs1p OUTP botp PH1 ph1b VDD VSS ota2_gate
-xs1n OUTN botn PH1 ph1b VDD VSS ota2_gate
-xs2p topp CMC PH1 ph1b VDD VSS ota2_gate
-xs2n topn CMC PH1 ph1b VDD VSS ota2_gate
-xs3p VCM botp PH2 ph2b VDD VSS ota2_gate
-xs3n VCM botn PH2 ph2b VDD VSS ota2_gate
-xs4p VBREF topp PH2 ph2b VDD VSS ota2_gate
-xs4n VBREF topn PH2 ph2b VDD VSS ota2_gate
-.ends ota2_cmfb
 
-.subckt ota2_gate A B EN ENB VDD VSS
-xn A EN B VSS sg13_lv_nmos w=1u l=0.13u ng=1                   $ minimum switch, 20 fF loads
-xp A ENB B VDD sg13_lv_pmos w=2u l=0.13u ng=1
-.ends ota2_gate
+* REFRESH SWITCHES
+* As in ota1: boosted gates for the output and VCM switches, VDD for the
+* CMC and vbref switches, which pass 0.38 to 0.49 V.
+xs1p OUTP ph1_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ minimum, about 1 kohm at VGS 1.05 V (nmos_vds0.2, L 0.13), 20 fF loads
+xs1n OUTN ph1_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2p topp PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1           $ minimum, about 9 kohm at VGS 0.6 V (nmos_vds0.2, L 0.13)
+xs2n topn PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs3p VCM ph2_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ as xs1p
+xs3n VCM ph2_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs4p VBREF PH2 topp VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ as xs2p
+xs4n VBREF PH2 topn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends ota2_cmfb
