@@ -263,7 +263,7 @@ let ota_inband_uv = 1e6 * $ota_total
 let noise_uv = sqrt(sample_uv^2 + integrate_uv^2 + ota_inband_uv^2)
 let v1_op_mv = 1000 * ($v1_op - v1_settled)
 let v1b_op_mv = 1000 * ($v1b_op - v1_settled_b)
-echo noise_uv sums sample_uv, integrate_uv and ota_inband_uv in quadrature
+echo noise_uv sums in quadrature the sampling phase kT/C sample_uv and the integrating phase integrate_uv, both from 10 Hz to 20 GHz over OSR, and ota1 from 10 Hz to 20 kHz with flicker ota_inband_uv
 print sample_uv integrate_uv ota_inband_uv v1_op_mv v1b_op_mv noise_uv
 .endc
 .end
