@@ -72,12 +72,18 @@ ccn_b sumn_b 0 40f
 
 * FLOATING NODES
 * Each node that only sees capacitors gets 1 Gohm to the value the transient
-* left on it in the phase under test. The boosted CMFB gates take 1 Mohm,
-* because leakage at 125 C pulls them 0.6 V down on 1 Gohm. The paths are VCCS conductances,
+* left on it in the phase under test. The paths are VCCS conductances,
 * which are noiseless, so they add no low-frequency noise of their own.
 .subckt fix tie level g=1n
 gpath tie level tie level {g}
 .ends fix
+
+* The boosted CMFB gates and boost capacitors take 1 Mohm instead, because
+* leakage at 125 C pulls them 0.6 V down on 1 Gohm. Their paths stay open
+* during the transient, where they would drain the boost capacitors.
+.subckt hold tie level
+rpath tie level 1e15 noisy=0
+.ends hold
 
 xf1 xint.xsp.gate f1 fix
 xf2 xint.xsn.gate f2 fix
@@ -91,14 +97,14 @@ xf9 xint.bpp8 f9 fix
 xf10 xint.bpn8 f10 fix
 xf11 xp f11 fix
 xf12 xn f12 fix
-xf13 xint.xota.xcmfb.ph1_gate f13 fix g=1u
-xf14 xint.xota.xcmfb.ph2_gate f14 fix g=1u
-xf15 xint.xota.xcmfb.xboost1.boost_top f15 fix g=1u
-xf16 xint.xota.xcmfb.xboost2.boost_top f16 fix g=1u
-xf17 xota.xcmfb.ph1_gate f17 fix g=1u
-xf18 xota.xcmfb.ph2_gate f18 fix g=1u
-xf19 xota.xcmfb.xboost1.boost_top f19 fix g=1u
-xf20 xota.xcmfb.xboost2.boost_top f20 fix g=1u
+xf13 xint.xota.xcmfb.ph1_gate f13 hold
+xf14 xint.xota.xcmfb.ph2_gate f14 hold
+xf15 xint.xota.xcmfb.xboost1.boost_top f15 hold
+xf16 xint.xota.xcmfb.xboost2.boost_top f16 hold
+xf17 xota.xcmfb.ph1_gate f17 hold
+xf18 xota.xcmfb.ph2_gate f18 hold
+xf19 xota.xcmfb.xboost1.boost_top f19 hold
+xf20 xota.xcmfb.xboost2.boost_top f20 hold
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
@@ -214,6 +220,9 @@ let offset = cmc_settled_b - vbref_settled_b - v1_settled_b + 0.6
 alter v.xfollow_b.voffset dc = $&offset
 
 * SAMPLING PHASE
+foreach path xf13 xf14 xf15 xf16 xf17 xf18 xf19 xf20
+  alter r.{$path}.rpath resistance = 1e6
+end
 let k = 0
 foreach source vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf15 vf16 vf17 vf18 vf19 vf20
   let value = sampled[k]

@@ -6,9 +6,9 @@ Wursa sampler linearity with the DAC units as load
 .param tone={3/(64*period)}
 
 * SUPPLIES AND REFERENCES
-vsupply_sampler vdd_sampler 0 dc {vdd} pwl(0 0 20n {vdd})
-vsupply_dac vdd_dac 0 dc {vdd} pwl(0 0 20n {vdd})
-vsupply_clock vdd_clock 0 dc {vdd} pwl(0 0 20n {vdd})
+vsupply_sampler vdd_sampler 0 dc {vdd} pwl(0 0 100n {vdd})
+vsupply_dac vdd_dac 0 dc {vdd} pwl(0 0 100n {vdd})
+vsupply_clock vdd_clock 0 dc {vdd} pwl(0 0 100n {vdd})
 vrefp_src vrefp_src 0 1.0571
 vrefm_src vrefm_src 0 0.1429
 vcm_src vcm_src 0 0.6

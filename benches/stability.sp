@@ -242,9 +242,10 @@ xfold2 fd2 od2p od2n vbd2 cmd2 cmfb_follower r=1e15
 * BOOSTED CMFB GATES
 * In the phase under test a boosted gate and its boost capacitor float. Each
 * takes 1 Mohm to the level the transient leaves on it, because leakage at
-* 125 C pulls them 0.6 V down on 1 Gohm.
+* 125 C pulls them 0.6 V down on 1 Gohm. The path stays open during the
+* transient, where it would drain the boost capacitor.
 .subckt hold node
-rhold node level 1meg
+rhold node level 1e15
 vlevel level 0 0
 .ends hold
 
@@ -331,45 +332,61 @@ foreach loop a1 a2
   meas tran vbref_$loop avg v(x{$loop}.vbref) from=$&hold_from to=$&hold_to
   meas tran level avg v(x{$loop}.xcmfb.ph1_gate) from=$&hold_from to=$&hold_to
   alter v.xhold_ph1{$loop}.vlevel dc = level
+  alter r.xhold_ph1{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.ph2_gate) from=$&hold_from to=$&hold_to
   alter v.xhold_ph2{$loop}.vlevel dc = level
+  alter r.xhold_ph2{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.xboost1.boost_top) from=$&hold_from to=$&hold_to
   alter v.xhold_top1{$loop}.vlevel dc = level
+  alter r.xhold_top1{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.xboost2.boost_top) from=$&hold_from to=$&hold_to
   alter v.xhold_top2{$loop}.vlevel dc = level
+  alter r.xhold_top2{$loop}.rhold resistance = 1e6
 end
 foreach loop b1 b2
   meas tran vbref_$loop avg v(x{$loop}.vbref) from=$&int_from to=$&int_to
   meas tran level avg v(x{$loop}.xcmfb.ph1_gate) from=$&int_from to=$&int_to
   alter v.xhold_ph1{$loop}.vlevel dc = level
+  alter r.xhold_ph1{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.ph2_gate) from=$&int_from to=$&int_to
   alter v.xhold_ph2{$loop}.vlevel dc = level
+  alter r.xhold_ph2{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.xboost1.boost_top) from=$&int_from to=$&int_to
   alter v.xhold_top1{$loop}.vlevel dc = level
+  alter r.xhold_top1{$loop}.rhold resistance = 1e6
   meas tran level avg v(x{$loop}.xcmfb.xboost2.boost_top) from=$&int_from to=$&int_to
   alter v.xhold_top2{$loop}.vlevel dc = level
+  alter r.xhold_top2{$loop}.rhold resistance = 1e6
 end
 foreach loop c1 c2
   meas tran vbref_$loop avg v(vb$loop) from=$&hold_from to=$&hold_to
   meas tran level avg v(xc{$loop}.ph1_gate) from=$&hold_from to=$&hold_to
   alter v.xhold_ph1{$loop}.vlevel dc = level
+  alter r.xhold_ph1{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.ph2_gate) from=$&hold_from to=$&hold_to
   alter v.xhold_ph2{$loop}.vlevel dc = level
+  alter r.xhold_ph2{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.xboost1.boost_top) from=$&hold_from to=$&hold_to
   alter v.xhold_top1{$loop}.vlevel dc = level
+  alter r.xhold_top1{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.xboost2.boost_top) from=$&hold_from to=$&hold_to
   alter v.xhold_top2{$loop}.vlevel dc = level
+  alter r.xhold_top2{$loop}.rhold resistance = 1e6
 end
 foreach loop d1 d2
   meas tran vbref_$loop avg v(vb$loop) from=$&int_from to=$&int_to
   meas tran level avg v(xc{$loop}.ph1_gate) from=$&int_from to=$&int_to
   alter v.xhold_ph1{$loop}.vlevel dc = level
+  alter r.xhold_ph1{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.ph2_gate) from=$&int_from to=$&int_to
   alter v.xhold_ph2{$loop}.vlevel dc = level
+  alter r.xhold_ph2{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.xboost1.boost_top) from=$&int_from to=$&int_to
   alter v.xhold_top1{$loop}.vlevel dc = level
+  alter r.xhold_top1{$loop}.rhold resistance = 1e6
   meas tran level avg v(xc{$loop}.xboost2.boost_top) from=$&int_from to=$&int_to
   alter v.xhold_top2{$loop}.vlevel dc = level
+  alter r.xhold_top2{$loop}.rhold resistance = 1e6
 end
 foreach loop a1 b1 c1 d1 a2 b2 c2 d2
   let offset = cmc_$loop - vbref_$loop - outcm_$loop + 0.6

@@ -13,7 +13,7 @@ xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=1       $ 1:5.5 to the to
 xrp pbias pcas VSS rppd w=0.5u l=30u b=0                      $ 15.6 kohm, 0.16 V below pbias
 xnsource ncas pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=1       $ as xpdiode, 10 uA into the NMOS bias diode
 xrn ncas VBREF VSS rppd w=0.5u l=48u b=0                      $ 25 kohm, 0.25 V above vbref
-xndiode VBREF VBREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1        $ 1:1.5 to the sinks, same L
+xndiode VBREF VBREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1        $ 1:1.6 to the sinks, same L, the extra 0.1 cancels the systematic common-mode offset
 
 * INPUT PAIR
 * Short and at high gm/ID to keep the gate capacitance at the summing node
@@ -31,16 +31,18 @@ xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=36u l=0.5u ng=2       $ 15 uA, gm/ID 1
 xpcasn OUTN pcas foldn VDD sg13_lv_pmos w=36u l=0.5u ng=2
 xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=8u l=1u ng=1          $ 15 uA, gm/ID 14 and gm/gds 20 (nmos_vds0.2, L 1)
 xncasn OUTN ncas sinkn VSS sg13_lv_nmos w=8u l=1u ng=1
-xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=6u l=4u ng=1           $ 15 uA at 2.5 uA/um, gm/ID 7.7 (nmos_vds0.6, L 4)
-xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=6u l=4u ng=1
+xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1         $ 15 uA at 2.3 uA/um, gm/ID 7.8 (nmos_vds0.6, L 4)
+xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1
 cwirep OUTP VSS 5f                                             $ wire estimate
 cwiren OUTN VSS 5f
 .ends ota1_amp
 
 .subckt ota1_cmfb OUTP OUTN CMC VCM VBREF PH1 PH2 VDD VSS
-* BOOSTED GATES
+* GATE DRIVE
 xboost1 ph1_gate PH1 VCM VDD VSS boost
 xboost2 ph2_gate PH2 VCM VDD VSS boost
+xinv1 ph1b PH1 VDD VSS sg13g2_inv_1
+xinv2 ph2b PH2 VDD VSS sg13g2_inv_1
 
 * SENSE CAPACITORS
 xsensep CMC OUTP cap_cmim w=8u l=8u                            $ 97 fF, small beside Cint
@@ -57,14 +59,19 @@ cbotrefn botn VSS 1.5f
 * REFRESH SWITCHES
 * The output and VCM switches pass mid-rail levels and take the boosted
 * gates. The CMC and vbref switches pass 0.43 to 0.47 V, where VDD on the
-* gate is enough, and a boosted gate would put 1.5 V across the oxide at
-* ff_hot.
+* NMOS gate is enough, and a boosted gate would put 1.5 V across the oxide
+* at ff_hot. Their PMOS halves only cancel the NMOS channel charge, which
+* otherwise lifts the output common mode by 20 to 40 mV.
 xs1p OUTP ph1_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ about 1 kohm at VGS 1.05 V (nmos_vds0.2, L 0.13), 50 fF loads
 xs1n OUTN ph1_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs2p topp PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1           $ about 9 kohm at VGS 0.6 V (nmos_vds0.2, L 0.13), 2 ns into 50 fF
+xs2p_p topp ph1b CMC VDD sg13_lv_pmos w=2u l=0.13u ng=1         $ as wide as wursa_switch's PMOS, cancels the NMOS channel charge
 xs2n topn PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2n_p topn ph1b CMC VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xs3p VCM ph2_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ as xs1p
 xs3n VCM ph2_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs4p VBREF PH2 topp VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ as xs2p
+xs4p_p VBREF ph2b topp VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ as xs2p_p
 xs4n VBREF PH2 topn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs4n_p VBREF ph2b topn VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends ota1_cmfb

@@ -34,9 +34,11 @@ cwiren OUTN VSS 5f
 .ends ota2_amp
 
 .subckt ota2_cmfb OUTP OUTN CMC VCM VBREF PH1 PH2 VDD VSS
-* BOOSTED GATES
+* GATE DRIVE
 xboost1 ph1_gate PH1 VCM VDD VSS boost
 xboost2 ph2_gate PH2 VCM VDD VSS boost
+xinv1 ph1b PH1 VDD VSS sg13g2_inv_1
+xinv2 ph2b PH2 VDD VSS sg13g2_inv_1
 
 * SENSE CAPACITORS
 xsensep CMC OUTP cap_cmim w=5u l=5u                            $ 38 fF, small beside Cint2
@@ -51,14 +53,19 @@ cbotrefp botp VSS 0.6f                                         $ bottom-plate es
 cbotrefn botn VSS 0.6f
 
 * REFRESH SWITCHES
-* As in ota1: boosted gates for the output and VCM switches, VDD for the
-* CMC and vbref switches, which pass 0.38 to 0.49 V.
+* As in ota1: boosted gates for the output and VCM switches, and
+* transmission gates for the CMC and vbref switches, which pass 0.38 to
+* 0.49 V.
 xs1p OUTP ph1_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ minimum, about 1 kohm at VGS 1.05 V (nmos_vds0.2, L 0.13), 20 fF loads
 xs1n OUTN ph1_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs2p topp PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1           $ minimum, about 9 kohm at VGS 0.6 V (nmos_vds0.2, L 0.13)
+xs2p_p topp ph1b CMC VDD sg13_lv_pmos w=2u l=0.13u ng=1         $ as wide as wursa_switch's PMOS, cancels the NMOS channel charge
 xs2n topn PH1 CMC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs2n_p topn ph1b CMC VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xs3p VCM ph2_gate botp VSS sg13_lv_nmos w=1u l=0.13u ng=1     $ as xs1p
 xs3n VCM ph2_gate botn VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs4p VBREF PH2 topp VSS sg13_lv_nmos w=1u l=0.13u ng=1         $ as xs2p
+xs4p_p VBREF ph2b topp VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ as xs2p_p
 xs4n VBREF PH2 topn VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xs4n_p VBREF ph2b topn VDD sg13_lv_pmos w=2u l=0.13u ng=1
 .ends ota2_cmfb
