@@ -290,17 +290,6 @@ xhold_top1d2 xcd2.xboost1.boost_top hold
 xhold_top2d2 xcd2.xboost2.boost_top hold
 
 .control
-* BIAS REFERENCE AS FIRST GUESS
-op
-let guess1 = v(xa1.vbref)
-let guess2 = v(xa2.vbref)
-foreach loop a1 b1 c1 d1
-  alter vpinc$loop dc = guess1
-end
-foreach loop a2 b2 c2 d2
-  alter vpinc$loop dc = guess2
-end
-
 * CLOCKED SETTLING
 tran 0.5n 4.6875u uic
 let tlast = 23*195.3125e-9
