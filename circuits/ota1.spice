@@ -31,7 +31,7 @@ xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=36u l=0.5u ng=2       $ 15 uA, gm/ID 1
 xpcasn OUTN pcas foldn VDD sg13_lv_pmos w=36u l=0.5u ng=2
 xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=8u l=1u ng=1          $ 15 uA, gm/ID 14 and gm/gds 20 (nmos_vds0.2, L 1)
 xncasn OUTN ncas sinkn VSS sg13_lv_nmos w=8u l=1u ng=1
-xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1         $ 15 uA at 2.3 uA/um, gm/ID 7.8 (nmos_vds0.6, L 4)
+xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1         $ 16 uA at 2.5 uA/um, gm/ID 7.7 (nmos_vds0.6, L 4)
 xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1
 cwirep OUTP VSS 5f                                             $ wire estimate
 cwiren OUTN VSS 5f
