@@ -144,3 +144,44 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Cause: not found. The same cut with `xtrtol=5` ran through, and without
   KLU it stopped earlier with "time reversal" in the Icarus shim at 0.69 us.
 - Fix: the modulator and test-mode decks set `xtrtol=5` with KLU.
+
+## First OTA noise with a longer input pair
+
+- Seen: with a 128/1 um input pair the integrating-phase term rose from
+  10.5 to 11.9 uV at ff_hot and the in-band term did not move (`noise`,
+  schematic).
+- Cause: the folding sources' flicker dominates the in-band term, and the
+  longer pair only adds gate capacitance.
+- Fix: the input pair is back at L 0.5 um and the folding sources are
+  88/4 um at gm/ID 7.3.
+
+## CMFB charge injection with NMOS-only switches
+
+- Seen: with NMOS-only switches on CMC and vbref the OTA output common mode
+  rose by 17 to 44 mV (`stability` transient, three corners).
+- Cause: the NMOS channel charge lands on the 50 fF refresh capacitors.
+- Fix: those two switches pass 0.43 to 0.47 V, so they keep a plain VDD
+  gate with their PMOS half, which cancels the injection, and ota1's sink
+  ratio is 1.6.
+
+## Boosted gates in the operating point
+
+- Seen: at 125 C the boosted CMFB gates fell 0.6 V on their 1 Gohm paths in
+  `.op`, and a 1 Mohm hold left on during the transient drained the boost
+  capacitor.
+- Cause: junction leakage of the boost cell at ff_hot.
+- Fix: the noise and stability benches close 1 Mohm paths only after the
+  transient.
+
+## Stability bench common mode
+
+- Seen: gate current through the 1 Mohm CMC pin moved ota1's output common
+  mode by 120 mV at ff_hot.
+- Fix: one correction step from the transient, which leaves 2.2 mV
+  (`op_cm_error_mv`).
+
+## Sampler bench stall at ss_cold
+
+- Seen: with `uic` and a 20 ns supply ramp `sampler` stopped with
+  "timestep too small" at 3.71 us (node vrefp).
+- Fix: a 100 ns supply ramp.
