@@ -1,27 +1,42 @@
 * PREAMP, LATCH AND SR LATCH
-.subckt core_comparator WP WN TP TN PQ T NB VDD VSS
-xm1a on WP s1a VSS sg13_lv_nmos w=3u l=1u ng=1       $ WL 3 um2, delvto sigma 2.3 mV, gm/ID 15 at 5 uA (nmos_vds0.6, L 1)
-xm1b op WN s1b VSS sg13_lv_nmos w=3u l=1u ng=1
-xr1a s1a t1 VSS rppd w=0.5u l=19u b=0                 $ 10 kohm, keeps the linear range past 3D/4 at 10 uA
-xr1b s1b t1 VSS rppd w=0.5u l=19u b=0
-xm1t t1 NB VSS VSS sg13_lv_nmos w=4u l=4u ng=1        $ 10 uA, twice the bias leg
-xm2a op TP s2a VSS sg13_lv_nmos w=3u l=1u ng=1
-xm2b on TN s2b VSS sg13_lv_nmos w=3u l=1u ng=1
-xr2a s2a t2 VSS rppd w=0.5u l=19u b=0
-xr2b s2b t2 VSS rppd w=0.5u l=19u b=0
-xm2t t2 NB VSS VSS sg13_lv_nmos w=4u l=4u ng=1
-xrla VDD op VSS rppd w=0.5u l=67u b=0                 $ 35 kohm, 0.35 V drop, settles within 3 ns of PH2
-xrlb VDD on VSS rppd w=0.5u l=67u b=0
+.subckt core_comparator WP WN TP TN PH2 PQ T NB PB VDD VSS
+
+* PREAMPLIFIER
+* Each pair has its own two tails and a floating degeneration resistor, so no
+* bias drop sits under the sources, which are only about 0.1 V above VSS at
+* ss_cold with the inputs at 0.47 V.
+xm1a on WP s1a VSS sg13_lv_nmos w=6u l=1u ng=2        $ WL 6 um2, delvto sigma 1.6 mV, gm/ID 17 at 6 uA (nmos_vds0.6, L 1)
+xm1b op WN s1b VSS sg13_lv_nmos w=6u l=1u ng=2
+xr1 s1a s1b VSS rppd w=0.5u l=55u b=0                 $ 29 kohm, 5 uA at 0.25 V with 2/gm of 20 kohm, 85% of a tail
+xm1ta s1a NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2      $ 6 uA, 1.2 times the bias diode, WL 36 um2
+xm1tb s1b NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
+xm2a op TP s2a VSS sg13_lv_nmos w=6u l=1u ng=2
+xm2b on TN s2b VSS sg13_lv_nmos w=6u l=1u ng=2
+xr2 s2a s2b VSS rppd w=0.5u l=55u b=0
+xm2ta s2a NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
+xm2tb s2b NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
+
+* LOADS
+* The PMOS sources carry 10 of the 12 uA, so the 120 kohm loads drop only 0.25 V.
+xpla on PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2        $ twice the PMOS diode, gm/ID 7 (pmos_vds0.2, L 2)
+xplb op PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+xrla VDD on VSS rppd w=0.5u l=228u b=0                $ 120 kohm, gain 2 x 110k / 49k = 4.5
+xrlb VDD op VSS rppd w=0.5u l=228u b=0
+
+* OUTPUT RESET
+* The outputs are shorted while PH2 is low and released as W' settles, so each
+* decision starts from zero and the PH1 levels of up to 0.8 V leave no memory.
+xmz op PH2 on VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ about 1 kohm at VSG 0.8 V (pmos_vds0.2, L 0.13)
 
 * STRONGARM LATCH
-xmt x PQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ tail at minimum L (nmos_vds0.2, L 0.13, delay 4 ps)
-xmi1 d1 op x VSS sg13_lv_nmos w=4u l=0.5u ng=2        $ WL 2 um2, 2.8 mV per device before the preamp gain
-xmi2 d2 on x VSS sg13_lv_nmos w=4u l=0.5u ng=2
-xmn1 qn qp d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ regeneration, half the input width
+xmt x PQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2       $ tail at minimum L (nmos_vds0.2, L 0.13, delay 4 ps)
+xmi1 d1 op x VSS sg13_lv_nmos w=2u l=0.3u ng=1        $ WL 0.6 um2, 5 mV per device, divided by the preamp gain
+xmi2 d2 on x VSS sg13_lv_nmos w=2u l=0.3u ng=1
+xmn1 qn qp d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ regeneration, as the input width
 xmn2 qp qn d2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xmp1 qn qp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1   $ regeneration, fT 40 GHz (pmos_vds0.2, L 0.13)
+xmp1 qn qp VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1     $ regeneration, fT 40 GHz (pmos_vds0.2, L 0.13)
 xmp2 qp qn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmr1 qn PQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ minimum reset switches
+xmr1 qn PQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     $ minimum reset switches
 xmr2 qp PQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmr3 d1 PQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmr4 d2 PQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -40,48 +55,71 @@ xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
 
 * SUMMING BRANCH
 * Cs_P and Cc_P share the bottom plate BP, and the Cc top plates cross to the
-* opposite input in PH1. PH2 ties both bottom plates to VCM.
-.subckt core_branch BP BN WP WN VCM PH1 PH1B PH2 PH2B VDD VSS
+* opposite input in PH1. PH2 ties both bottom plates to VCM. G1 and G2 are the
+* boosted PH1 and PH2 gates.
+.subckt core_branch BP BN WP WN VCM G1 G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=4.96u l=4.96u                   $ Cc 37.7 fF, 4Cc sized against Cp
-xccn cn BN cap_cmim w=4.96u l=4.96u
+xccp cp BP cap_cmim w=5.8u l=5.8u                     $ Cc 51.4 fF, 4Cc = 1.04 Cp
+xccn cn BN cap_cmim w=5.8u l=5.8u
 cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 
-xvp BP VCM PH2 PH2B VDD VSS core_tg wn=4u wp=8u       $ settles Cs within 3 ns at ss_cold
-xvn BN VCM PH2 PH2B VDD VSS core_tg wn=4u wp=8u
-xcp1 cp BN PH1 PH1B VDD VSS core_tg wn=0.5u wp=1u
-xcn1 cn BP PH1 PH1B VDD VSS core_tg wn=0.5u wp=1u
-xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=0.5u wp=1u
-xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=0.5u wp=1u
+xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ 750 ohm at 3 kohm um, tau 0.35 ns on Cs
+xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xcp1 cp G1 BN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ 6 kohm, tau 0.23 ns on Cc
+xcn1 cn G1 BP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcp2 cp G2 WN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn2 cn G2 WP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends core_branch
 
-.subckt core XP XN V1P V1N V2P V2N VREFP VREFM VCM PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS
+* INPUT BRANCH
+* The X plates reach 0.2 and 1.0 V, so the Cc top plates swing from about
+* -0.25 to 1.45 V. Their switches stay transmission gates to keep a boosted
+* gate off that oxide.
+.subckt core_branch_x BP BN WP WN VCM G2 PH1 PH1B PH2 PH2B VDD VSS
+xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
+xcsn WP BN cap_cmim w=17.0u l=17.0u
+xccp cp BP cap_cmim w=5.8u l=5.8u                     $ Cc 51.4 fF, as in core_branch
+xccn cn BN cap_cmim w=5.8u l=5.8u
+cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
+cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 
-* PHASE COMPLEMENTS
-xi1 ph1b PH1 VDD VSS sg13g2_inv_4
-xi2 ph2b PH2 VDD VSS sg13g2_inv_4
+xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ as in core_branch
+xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xcp1 cp BN PH1 PH1B VDD VSS core_tg wn=1u wp=2u       $ twice the minimum, settles Cc at ss_cold
+xcn1 cn BP PH1 PH1B VDD VSS core_tg wn=1u wp=2u
+xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=1u wp=2u
+xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=1u wp=2u
+.ends core_branch_x
+
+.subckt core XP XN V1P V1N V2P V2N VREFP VREFM VCM IBIAS PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS
+
+* PHASES
+xi1 ph1b PH1 VDD VSS sg13g2_inv_1
+xi2 ph2b PH2 VDD VSS sg13g2_inv_1
+xboost1 g1 PH1 VCM VDD VSS boost                        $ 19 um of switch gates
+xboost2 g2 PH2 VCM VDD VSS boost                        $ 35 um of switch gates
 
 * SUMMING NETWORK
-xbx XP XN wp wn VCM PH1 ph1b PH2 ph2b VDD VSS core_branch
-xba1 b1p1 b1n1 wp wn VCM PH1 ph1b PH2 ph2b VDD VSS core_branch
-xba2 b1p2 b1n2 wp wn VCM PH1 ph1b PH2 ph2b VDD VSS core_branch
-xbb b2p b2n wp wn VCM PH1 ph1b PH2 ph2b VDD VSS core_branch
+xbx XP XN wp wn VCM g2 PH1 ph1b PH2 ph2b VDD VSS core_branch_x
+xba1 b1p1 b1n1 wp wn VCM g1 g2 VDD VSS core_branch
+xba2 b1p2 b1n2 wp wn VCM g1 g2 VDD VSS core_branch
+xbb b2p b2n wp wn VCM g1 g2 VDD VSS core_branch
 
-xs1p b1p1 V1P PH1 ph1b VDD VSS core_tg wn=2u wp=4u
-xs1n b1n1 V1N PH1 ph1b VDD VSS core_tg wn=2u wp=4u
-xs2p b1p2 V1P PH1 ph1b VDD VSS core_tg wn=2u wp=4u
-xs2n b1n2 V1N PH1 ph1b VDD VSS core_tg wn=2u wp=4u
-xs3p b2p V2P PH1 ph1b VDD VSS core_tg wn=2u wp=4u
-xs3n b2n V2N PH1 ph1b VDD VSS core_tg wn=2u wp=4u
+xs1p b1p1 g1 V1P VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ 1.5 kohm, tau 0.7 ns on Cs
+xs1n b1n1 g1 V1N VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs2p b1p2 g1 V1P VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs2n b1n2 g1 V1N VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs3p b2p g1 V2P VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xs3n b2n g1 V2N VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
-xrp wp VCM PH1 ph1b VDD VSS core_tg wn=1u wp=2u
-xrn wn VCM PH1 ph1b VDD VSS core_tg wn=1u wp=2u
+xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF of a summing node
+xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=4.85u l=4.85u                    $ 36 fF, trims 4Cc - Cp to about +0.04 Cp
-xcpn wn VSS cap_cmim w=4.85u l=4.85u
+xcpp wp VSS cap_cmim w=3.6u l=3.6u                    $ 20 fF, trims 4Cc - Cp to about +0.04 Cp
+xcpn wn VSS cap_cmim w=3.6u l=3.6u
 cwp wp VSS 5f                                          $ wire estimate, seven preamp taps
 cwn wn VSS 5f                                          $ wire estimate, seven preamp taps
 
@@ -131,17 +169,21 @@ xdtn2 tn2 VSS cap_cmim w=25u l=25u                    $ 942 fF
 xdtn3 tn3 VSS cap_cmim w=25u l=25u                    $ 942 fF
 
 * PREAMP BIAS
-xrb VDD nb VSS rppd w=0.5u l=288u b=0                 $ 150 kohm, 5 uA at tt
-xmb nb nb VSS VSS sg13_lv_nmos w=2u l=4u ng=1
-xdnb nb VSS cap_cmim w=10u l=10u
+* IBIAS brings 5 uA into the diode. The tails copy it at 1.2 times, and a 5 uA
+* copy sets the PMOS load diode.
+xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1   $ 5 uA, gm/ID 15 (nmos_vds0.6, L 4)
+xmbp pb IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1     $ 1:1 copy for the PMOS diode
+xpb pb pb VDD VDD sg13_lv_pmos w=4u l=2u ng=1           $ 5 uA, the load sources are twice as wide
+xdnb IBIAS VSS cap_cmim w=10u l=10u
+xdpb pb VDD cap_cmim w=10u l=10u
 
 * COMPARATORS
 * T1 to T7 are j = -3 to 3, and each compares W' with tap(j) - tap(-j).
-xq1 wp wn tn3 tp3 PQ T1 nb VDD VSS core_comparator
-xq2 wp wn tn2 tp2 PQ T2 nb VDD VSS core_comparator
-xq3 wp wn tn1 tp1 PQ T3 nb VDD VSS core_comparator
-xq4 wp wn tm tm PQ T4 nb VDD VSS core_comparator
-xq5 wp wn tp1 tn1 PQ T5 nb VDD VSS core_comparator
-xq6 wp wn tp2 tn2 PQ T6 nb VDD VSS core_comparator
-xq7 wp wn tp3 tn3 PQ T7 nb VDD VSS core_comparator
+xq1 wp wn tn3 tp3 PH2 PQ T1 IBIAS pb VDD VSS core_comparator
+xq2 wp wn tn2 tp2 PH2 PQ T2 IBIAS pb VDD VSS core_comparator
+xq3 wp wn tn1 tp1 PH2 PQ T3 IBIAS pb VDD VSS core_comparator
+xq4 wp wn tm tm PH2 PQ T4 IBIAS pb VDD VSS core_comparator
+xq5 wp wn tp1 tn1 PH2 PQ T5 IBIAS pb VDD VSS core_comparator
+xq6 wp wn tp2 tn2 PH2 PQ T6 IBIAS pb VDD VSS core_comparator
+xq7 wp wn tp3 tn3 PH2 PQ T7 IBIAS pb VDD VSS core_comparator
 .ends core
