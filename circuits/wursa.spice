@@ -6,19 +6,20 @@
 xclk CLK PH1 PH1B PH1E PH2 PH2D PQ VDD VSS clkgen
 
 * BIAS SPLIT
-* IBIAS sinks 10 uA into the diode; each OTA gets 5 uA sourced into its own diode.
+* IBIAS sinks 10 uA into the diode. Each OTA and the core get 5 uA, sourced into their own diodes.
 xnd IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u       $ gm/ID 15 at L 2 (nmos_vds0.6), 10 uA
 xnm PBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=2u       $ 1:1 copy feeding the PMOS diode
 xpd PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=2u       $ gm/ID 15 at L 2 (pmos_vds0.6), 10 uA
 xpm1 IBIAS1 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to ota1
 xpm2 IBIAS2 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to ota2
+xpm3 IBIAS3 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to the core
 
 * INTEGRATORS AND CORE
 xint1 VINP VINN XP XN V1P V1N VREFP VREFM VCM IBIAS1
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
 + PH1 PH1B PH1E PH2 PH2D TM_RST VDD VSS integrator1
 xint2 V1P V1N V2P V2N VCM IBIAS2 PH1 PH1B PH2 TM_RST VDD VSS integrator2
-xcore XP XN V1P V1N V2P V2N VREFP VREFM VCM PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS core
+xcore XP XN V1P V1N V2P V2N VREFP VREFM VCM IBIAS3 PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS core
 
 * AVERAGING LOGIC
 * The logic runs in Icarus through d_cosim. Bridges get the edges of a small standard cell.
