@@ -9,6 +9,11 @@ vcm cm 0 0.6
 rrp refp vrefp 50
 rrm refm vrefm 50
 rcm cm vcm 50
+* Decoupling as at the pads. Without it the step collapses on vrefp at ss_cold,
+* because that node has no capacitance of its own.
+cvrp vrefp 0 10p
+cvrm vrefm 0 10p
+cvcm vcm 0 10p
 ibias 0 ibias 5u
 
 * CLOCKS
@@ -51,10 +56,13 @@ xl6 lo6 t6 vdl 0 sg13g2_buf_1
 xl7 lo7 t7 vdl 0 sg13g2_buf_1
 
 * KLU, because the default solver finds no operating point at ss_cold (gmin and
-* source stepping both fail with the boost and clkgen loops in the circuit).
+* source stepping both fail).
 .option klu
 .tran 1n 6445.3125n
 .save v(xdut.wp) v(xdut.wn) v(pq) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) i(vdd) v(vdd)
+.save v(xdut.g1) v(xdut.g2) v(xp) v(xn) v(vcm) v(v1p) v(v1n) v(v2p) v(v2n)
+.save v(xdut.b1p1) v(xdut.b1n1) v(xdut.b1p2) v(xdut.b1n2) v(xdut.b2p) v(xdut.b2n)
+.save v(xdut.xba1.cp) v(xdut.xba1.cn) v(xdut.xba2.cp) v(xdut.xba2.cn) v(xdut.xbb.cp) v(xdut.xbb.cn)
 
 .control
 run
@@ -168,9 +176,34 @@ while k < ncase
   end
   let k = k + 1
 end
+* BOOSTED GATES
+* Gate less the lowest terminal of any switch on that gate, over the whole run.
+let low1 = v(xdut.wp)
+foreach node v1p v1n v2p v2n xdut.wn vcm xdut.b1p1 xdut.b1n1 xdut.b1p2 xdut.b1n2 xdut.b2p xdut.b2n xdut.xba1.cp xdut.xba1.cn xdut.xba2.cp xdut.xba2.cn xdut.xbb.cp xdut.xbb.cn
+  let low1 = (low1 + v($node) - abs(low1 - v($node))) / 2
+end
+let low2 = v(xdut.wp)
+foreach node xdut.wn vcm xp xn xdut.b1p1 xdut.b1n1 xdut.b1p2 xdut.b1n2 xdut.b2p xdut.b2n xdut.xba1.cp xdut.xba1.cn xdut.xba2.cp xdut.xba2.cn xdut.xbb.cp xdut.xbb.cn
+  let low2 = (low2 + v($node) - abs(low2 - v($node))) / 2
+end
+let vgs1_max = vecmax(v(xdut.g1) - low1)
+let vgs2_max = vecmax(v(xdut.g2) - low2)
+let edge = 2 * ncase + 1
+let tlast = -1
+meas tran tlast when v(pq)=$&half rise=$&edge
+let gate1_level = -1
+let gate2_level = -1
+let tph1 = tlast - period / 2
+meas tran gate1_level find v(xdut.g1) at=$&tph1
+meas tran gate2_level find v(xdut.g2) at=$&tlast
+if gate2_level < 0
+  echo boosted gate levels not measured
+  quit 1
+end
+
 meas tran supply avg i(vdd) from=195.3125n to=6445.3125n
 * IBIAS counts too, because the top level sources it from VDD.
 let core_uw = 1e6 * v(vdd)[0] * (5e-6 - supply)
-print alpha_err_pct alpha_var_pct offset_mv code_errors core_uw
+print alpha_err_pct alpha_var_pct offset_mv code_errors core_uw vgs1_max vgs2_max gate1_level gate2_level
 .endc
 .end

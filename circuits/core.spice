@@ -5,22 +5,22 @@
 * Each pair has its own two tails and a floating degeneration resistor, so no
 * bias drop sits under the sources, which are only about 0.1 V above VSS at
 * ss_cold with the inputs at 0.47 V.
-xm1a on WP s1a VSS sg13_lv_nmos w=6u l=1u ng=2        $ WL 6 um2, delvto sigma 1.6 mV, gm/ID 17 at 6 uA (nmos_vds0.6, L 1)
+xm1a on WP s1a VSS sg13_lv_nmos w=6u l=1u ng=2        $ WL 6 um2, delvto sigma 1.6 mV, gm/ID 16 at 7 uA (nmos_vds0.6, L 1)
 xm1b op WN s1b VSS sg13_lv_nmos w=6u l=1u ng=2
-xr1 s1a s1b VSS rppd w=0.5u l=55u b=0                 $ 29 kohm, 5 uA at 0.25 V with 2/gm of 20 kohm, 85% of a tail
-xm1ta s1a NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2      $ 6 uA, 1.2 times the bias diode, WL 36 um2
-xm1tb s1b NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
+xr1 s1a s1b VSS rppd w=0.5u l=34u b=0                 $ 18 kohm, with 2/gm of 18 kohm 7 uA at 0.25 V
+xm1ta s1a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2   $ 7 uA, 1.4 times the bias diode, WL 42 um2
+xm1tb s1b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
 xm2a op TP s2a VSS sg13_lv_nmos w=6u l=1u ng=2
 xm2b on TN s2b VSS sg13_lv_nmos w=6u l=1u ng=2
-xr2 s2a s2b VSS rppd w=0.5u l=55u b=0
-xm2ta s2a NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
-xm2tb s2b NB VSS VSS sg13_lv_nmos w=9u l=4u ng=2
+xr2 s2a s2b VSS rppd w=0.5u l=34u b=0
+xm2ta s2a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
+xm2tb s2b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
 
 * LOADS
-* The PMOS sources carry 10 of the 12 uA, so the 120 kohm loads drop only 0.25 V.
-xpla on PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2        $ twice the PMOS diode, gm/ID 7 (pmos_vds0.2, L 2)
-xplb op PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-xrla VDD on VSS rppd w=0.5u l=228u b=0                $ 120 kohm, gain 2 x 110k / 49k = 4.5
+* The PMOS sources carry 8.75 of the 14 uA, so the 120 kohm loads drop about 0.35 V.
+xpla on PB VDD VDD sg13_lv_pmos w=7u l=2u ng=2        $ 1.75 times the PMOS diode, gm/ID 7 (pmos_vds0.2, L 2)
+xplb op PB VDD VDD sg13_lv_pmos w=7u l=2u ng=2
+xrla VDD on VSS rppd w=0.5u l=228u b=0                $ 120 kohm, gain 2 x 72k / 36k = 4 with the PMOS output resistance
 xrlb VDD op VSS rppd w=0.5u l=228u b=0
 
 * OUTPUT RESET
@@ -169,7 +169,7 @@ xdtn2 tn2 VSS cap_cmim w=25u l=25u                    $ 942 fF
 xdtn3 tn3 VSS cap_cmim w=25u l=25u                    $ 942 fF
 
 * PREAMP BIAS
-* IBIAS brings 5 uA into the diode. The tails copy it at 1.2 times, and a 5 uA
+* IBIAS brings 5 uA into the diode. The tails copy it at 1.4 times, and a 5 uA
 * copy sets the PMOS load diode.
 xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1   $ 5 uA, gm/ID 15 (nmos_vds0.6, L 4)
 xmbp pb IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1     $ 1:1 copy for the PMOS diode
