@@ -24,12 +24,12 @@ xclk clk ph1 ph1b ph1e ph2 ph2d pq vdl 0 clkgen
 
 * INPUTS
 * Two cycles a case after one idle cycle, in the order of the table in the control block.
-vxp xps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 1.0000 585.9375n 1.0000 586.4375n 0.2000 976.5625n 0.2000 977.0625n 1.0000 1367.1875n 1.0000 1367.6875n 0.2000 1757.8125n 0.2000 1758.3125n 0.7000 2148.4375n 0.7000 2148.9375n 0.5000 2539.0625n 0.5000 2539.5625n 0.8500 2929.6875n 0.8500 2930.1875n 0.3500 3320.3125n 0.3500 3320.8125n 0.4500 3710.9375n 0.4500 3711.4375n 0.7500 4101.5625n 0.7500 4102.0625n 0.8000 4492.1875n 0.8000 4492.6875n 0.4000 4882.8125n 0.4000 4883.3125n 0.6000 5273.4375n 0.6000 5273.9375n 0.6000 5664.0625n 0.6000 5664.5625n 0.9000 6054.6875n 0.9000 6055.1875n 0.3000)
-vxn xns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.2000 585.9375n 0.2000 586.4375n 1.0000 976.5625n 1.0000 977.0625n 0.2000 1367.1875n 0.2000 1367.6875n 1.0000 1757.8125n 1.0000 1758.3125n 0.5000 2148.4375n 0.5000 2148.9375n 0.7000 2539.0625n 0.7000 2539.5625n 0.3500 2929.6875n 0.3500 2930.1875n 0.8500 3320.3125n 0.8500 3320.8125n 0.7500 3710.9375n 0.7500 3711.4375n 0.4500 4101.5625n 0.4500 4102.0625n 0.4000 4492.1875n 0.4000 4492.6875n 0.8000 4882.8125n 0.8000 4883.3125n 0.6000 5273.4375n 0.6000 5273.9375n 0.6000 5664.0625n 0.6000 5664.5625n 0.3000 6054.6875n 0.3000 6055.1875n 0.9000)
-vv1p v1ps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6500 1367.1875n 0.6500 1367.6875n 0.5500 1757.8125n 0.5500 1758.3125n 0.6750 2148.4375n 0.6750 2148.9375n 0.5250 2539.0625n 0.5250 2539.5625n 0.5500 2929.6875n 0.5500 2930.1875n 0.6500 3320.3125n 0.6500 3320.8125n 0.6750 3710.9375n 0.6750 3711.4375n 0.5250 4101.5625n 0.5250 4102.0625n 0.7000 4492.1875n 0.7000 4492.6875n 0.5000 4882.8125n 0.5000 4883.3125n 0.7500 5273.4375n 0.7500 5273.9375n 0.4500 5664.0625n 0.4500 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
-vv1n v1ns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.5500 1367.1875n 0.5500 1367.6875n 0.6500 1757.8125n 0.6500 1758.3125n 0.5250 2148.4375n 0.5250 2148.9375n 0.6750 2539.0625n 0.6750 2539.5625n 0.6500 2929.6875n 0.6500 2930.1875n 0.5500 3320.3125n 0.5500 3320.8125n 0.5250 3710.9375n 0.5250 3711.4375n 0.6750 4101.5625n 0.6750 4102.0625n 0.5000 4492.1875n 0.5000 4492.6875n 0.7000 4882.8125n 0.7000 4883.3125n 0.4500 5273.4375n 0.4500 5273.9375n 0.7500 5664.0625n 0.7500 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
-vv2p v2ps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6000 1367.1875n 0.6000 1367.6875n 0.6000 1757.8125n 0.6000 1758.3125n 0.6350 2148.4375n 0.6350 2148.9375n 0.5650 2539.0625n 0.5650 2539.5625n 0.6200 2929.6875n 0.6200 2930.1875n 0.5800 3320.3125n 0.5800 3320.8125n 0.6550 3710.9375n 0.6550 3711.4375n 0.5450 4101.5625n 0.5450 4102.0625n 0.6500 4492.1875n 0.6500 4492.6875n 0.5500 4882.8125n 0.5500 4883.3125n 0.7000 5273.4375n 0.7000 5273.9375n 0.5000 5664.0625n 0.5000 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
-vv2n v2ns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6000 1367.1875n 0.6000 1367.6875n 0.6000 1757.8125n 0.6000 1758.3125n 0.5650 2148.4375n 0.5650 2148.9375n 0.6350 2539.0625n 0.6350 2539.5625n 0.5800 2929.6875n 0.5800 2930.1875n 0.6200 3320.3125n 0.6200 3320.8125n 0.5450 3710.9375n 0.5450 3711.4375n 0.6550 4101.5625n 0.6550 4102.0625n 0.5500 4492.1875n 0.5500 4492.6875n 0.6500 4882.8125n 0.6500 4883.3125n 0.5000 5273.4375n 0.5000 5273.9375n 0.7000 5664.0625n 0.7000 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
+vxp xps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 1.0000 585.9375n 1.0000 586.4375n 0.2000 976.5625n 0.2000 977.0625n 1.0000 1367.1875n 1.0000 1367.6875n 0.2000 1757.8125n 0.2000 1758.3125n 0.7000 2148.4375n 0.7000 2148.9375n 0.5000 2539.0625n 0.5000 2539.5625n 0.8500 2929.6875n 0.8500 2930.1875n 0.3500 3320.3125n 0.3500 3320.8125n 0.4500 3710.9375n 0.4500 3711.4375n 0.7500 4101.5625n 0.7500 4102.0625n 0.8000 4492.1875n 0.8000 4492.6875n 0.4000 4882.8125n 0.4000 4883.3125n 0.6500 5273.4375n 0.6500 5273.9375n 0.5500 5664.0625n 0.5500 5664.5625n 0.9000 6054.6875n 0.9000 6055.1875n 0.3000)
+vxn xns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.2000 585.9375n 0.2000 586.4375n 1.0000 976.5625n 1.0000 977.0625n 0.2000 1367.1875n 0.2000 1367.6875n 1.0000 1757.8125n 1.0000 1758.3125n 0.5000 2148.4375n 0.5000 2148.9375n 0.7000 2539.0625n 0.7000 2539.5625n 0.3500 2929.6875n 0.3500 2930.1875n 0.8500 3320.3125n 0.8500 3320.8125n 0.7500 3710.9375n 0.7500 3711.4375n 0.4500 4101.5625n 0.4500 4102.0625n 0.4000 4492.1875n 0.4000 4492.6875n 0.8000 4882.8125n 0.8000 4883.3125n 0.5500 5273.4375n 0.5500 5273.9375n 0.6500 5664.0625n 0.6500 5664.5625n 0.3000 6054.6875n 0.3000 6055.1875n 0.9000)
+vv1p v1ps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6500 1367.1875n 0.6500 1367.6875n 0.5500 1757.8125n 0.5500 1758.3125n 0.6750 2148.4375n 0.6750 2148.9375n 0.5250 2539.0625n 0.5250 2539.5625n 0.5500 2929.6875n 0.5500 2930.1875n 0.6500 3320.3125n 0.6500 3320.8125n 0.6750 3710.9375n 0.6750 3711.4375n 0.5250 4101.5625n 0.5250 4102.0625n 0.7000 4492.1875n 0.7000 4492.6875n 0.5000 4882.8125n 0.5000 4883.3125n 0.7000 5273.4375n 0.7000 5273.9375n 0.5000 5664.0625n 0.5000 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
+vv1n v1ns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.5500 1367.1875n 0.5500 1367.6875n 0.6500 1757.8125n 0.6500 1758.3125n 0.5250 2148.4375n 0.5250 2148.9375n 0.6750 2539.0625n 0.6750 2539.5625n 0.6500 2929.6875n 0.6500 2930.1875n 0.5500 3320.3125n 0.5500 3320.8125n 0.5250 3710.9375n 0.5250 3711.4375n 0.6750 4101.5625n 0.6750 4102.0625n 0.5000 4492.1875n 0.5000 4492.6875n 0.7000 4882.8125n 0.7000 4883.3125n 0.5000 5273.4375n 0.5000 5273.9375n 0.7000 5664.0625n 0.7000 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
+vv2p v2ps 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6000 1367.1875n 0.6000 1367.6875n 0.6000 1757.8125n 0.6000 1758.3125n 0.6350 2148.4375n 0.6350 2148.9375n 0.5650 2539.0625n 0.5650 2539.5625n 0.6200 2929.6875n 0.6200 2930.1875n 0.5800 3320.3125n 0.5800 3320.8125n 0.6550 3710.9375n 0.6550 3711.4375n 0.5450 4101.5625n 0.5450 4102.0625n 0.6500 4492.1875n 0.6500 4492.6875n 0.5500 4882.8125n 0.5500 4883.3125n 0.6500 5273.4375n 0.6500 5273.9375n 0.5500 5664.0625n 0.5500 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
+vv2n v2ns 0 pwl(0 0.6000 195.3125n 0.6000 195.8125n 0.6000 585.9375n 0.6000 586.4375n 0.6000 976.5625n 0.6000 977.0625n 0.6000 1367.1875n 0.6000 1367.6875n 0.6000 1757.8125n 0.6000 1758.3125n 0.5650 2148.4375n 0.5650 2148.9375n 0.6350 2539.0625n 0.6350 2539.5625n 0.5800 2929.6875n 0.5800 2930.1875n 0.6200 3320.3125n 0.6200 3320.8125n 0.5450 3710.9375n 0.5450 3711.4375n 0.6550 4101.5625n 0.6550 4102.0625n 0.5500 4492.1875n 0.5500 4492.6875n 0.6500 4882.8125n 0.6500 4883.3125n 0.5500 5273.4375n 0.5500 5273.9375n 0.6500 5664.0625n 0.6500 5664.5625n 0.6000 6054.6875n 0.6000 6055.1875n 0.6000)
 rv1p v1ps v1p 50
 rv1n v1ns v1n 50
 rv2p v2ps v2p 50
@@ -72,6 +72,7 @@ let half = v(vdd)[0] / 2
 * CASES
 * W = X + 2 V1 + V2, differential, and the code it must decide. Every W lies
 * at least 0.38 LSB from a threshold, and the cases come in pairs of opposite sign.
+* V1 stays within D and V2 within D/2, as in the loop.
 let wsum = vector(16)
 let expected = vector(16)
 let wsum[0] = 0.8000
@@ -98,10 +99,10 @@ let wsum[10] = 0.9000
 let expected[10] = 7
 let wsum[11] = -0.9000
 let expected[11] = 0
-let wsum[12] = 0.8000
-let expected[12] = 7
-let wsum[13] = -0.8000
-let expected[13] = 0
+let wsum[12] = 0.6000
+let expected[12] = 6
+let wsum[13] = -0.6000
+let expected[13] = 1
 let wsum[14] = 0.6000
 let expected[14] = 6
 let wsum[15] = -0.6000

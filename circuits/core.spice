@@ -60,17 +60,17 @@ xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
 .subckt core_branch BP BN WP WN VCM G1 G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=5.8u l=5.8u                     $ Cc 51.4 fF, 4Cc = 1.04 Cp
-xccn cn BN cap_cmim w=5.8u l=5.8u
+xccp cp BP cap_cmim w=6.29u l=6.29u                   $ Cc 60.4 fF, 4Cc = 1.05 Cp with the comparators clocked
+xccn cn BN cap_cmim w=6.29u l=6.29u
 cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ 750 ohm at 3 kohm um, tau 0.35 ns on Cs
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcp1 cp G1 BN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    $ 6 kohm, tau 0.23 ns on Cc
-xcn1 cn G1 BP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xcp2 cp G2 WN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xcn2 cn G2 WP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcp1 cp G1 BN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    $ half the junction of the X branch's gates on each Cc plate
+xcn1 cn G1 BP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xcp2 cp G2 WN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xcn2 cn G2 WP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 .ends core_branch
 
 * INPUT BRANCH
@@ -80,8 +80,8 @@ xcn2 cn G2 WP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt core_branch_x BP BN WP WN VCM G2 PH1 PH1B PH2 PH2B VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=5.8u l=5.8u                     $ Cc 51.4 fF, as in core_branch
-xccn cn BN cap_cmim w=5.8u l=5.8u
+xccp cp BP cap_cmim w=6.29u l=6.29u                   $ Cc 60.4 fF, as in core_branch
+xccn cn BN cap_cmim w=6.29u l=6.29u
 cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
 
@@ -98,8 +98,8 @@ xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=1u wp=2u
 * PHASES
 xi1 ph1b PH1 VDD VSS sg13g2_inv_1
 xi2 ph2b PH2 VDD VSS sg13g2_inv_1
-xboost1 g1 PH1 VCM VDD VSS boost                        $ 19 um of switch gates
-xboost2 g2 PH2 VCM VDD VSS boost                        $ 35 um of switch gates
+xboost1 g1 PH1 VCM VDD VSS boost                        $ 25 um of switch gates
+xboost2 g2 PH2 VCM VDD VSS boost                        $ 41 um of switch gates
 
 * SUMMING NETWORK
 xbx XP XN wp wn VCM g2 PH1 ph1b PH2 ph2b VDD VSS core_branch_x
@@ -118,8 +118,8 @@ xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF o
 xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=3.6u l=3.6u                    $ 20 fF, trims 4Cc - Cp to about +0.04 Cp
-xcpn wn VSS cap_cmim w=3.6u l=3.6u
+xcpp wp VSS cap_cmim w=2.2u l=2.2u                    $ 7.6 fF, trims 4Cc - Cp to about +0.05 Cp
+xcpn wn VSS cap_cmim w=2.2u l=2.2u
 cwp wp VSS 5f                                          $ wire estimate, seven preamp taps
 cwn wn VSS 5f                                          $ wire estimate, seven preamp taps
 
@@ -173,7 +173,7 @@ xdtn3 tn3 VSS cap_cmim w=25u l=25u                    $ 942 fF
 * copy sets the PMOS load diode.
 xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1   $ 5 uA, gm/ID 15 (nmos_vds0.6, L 4)
 xmbp pb IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1     $ 1:1 copy for the PMOS diode
-xpb pb pb VDD VDD sg13_lv_pmos w=4u l=2u ng=1           $ 5 uA, the load sources are twice as wide
+xpb pb pb VDD VDD sg13_lv_pmos w=4u l=2u ng=1           $ 5 uA, gm/ID 7 (pmos_vds0.2, L 2)
 xdnb IBIAS VSS cap_cmim w=10u l=10u
 xdpb pb VDD cap_cmim w=10u l=10u
 
