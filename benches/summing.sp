@@ -56,9 +56,10 @@ xl6 lo6 t6 vdl 0 sg13g2_buf_1
 xl7 lo7 t7 vdl 0 sg13g2_buf_1
 
 * KLU, because the default solver finds no operating point at ss_cold (gmin and
-* source stepping both fail).
+* source stepping both fail). The 0.5 ns step also caps the time step, because
+* with 1 ns the ss_cold run stops with 'timestep too small' at a strobe edge.
 .option klu
-.tran 1n 6445.3125n
+.tran 0.5n 6445.3125n
 .save v(xdut.wp) v(xdut.wn) v(pq) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) i(vdd) v(vdd)
 .save v(xdut.g1) v(xdut.g2) v(xp) v(xn) v(vcm) v(v1p) v(v1n) v(v2p) v(v2n)
 .save v(xdut.b1p1) v(xdut.b1n1) v(xdut.b1p2) v(xdut.b1n2) v(xdut.b2p) v(xdut.b2n)
