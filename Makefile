@@ -46,9 +46,22 @@ test: all benches/testmode_ramp.inc pytest logic-tb
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# NOT BUILT YET
-layout extract:
-	@echo "the drawn core is not built yet (signoff/pending: layout)"; exit 1
+# LAYOUT
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+build/layout/core_lvs.spice: circuits/core.spice
+	@mkdir -p build/layout
+	awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' $< > $@
+
+build/layout/core.gds: layout/core.py layout/kit.py layout/netlist.py circuits/core.spice
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/core.py circuits/core.spice $@
+
+layout: build/layout/core.gds build/layout/core_lvs.spice
+
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(LAYOUT_PYTHON) layout/cap_check.py build/extracted/core.spice
 
 model:
 	@echo "the model is not built yet (signoff/pending: model)"; exit 1

@@ -1,0 +1,430 @@
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).parent))
+import kit  # noqa: E402
+import netlist  # noqa: E402
+from kit import (ACTIV, CONT, GATPOLY, LABEL, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL,  # noqa: E402
+                 TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4)
+
+PITCH = 0.5          # routing tracks and drops on Metal2 and Metal3
+WIRE = 0.2
+CUT = 0.19
+PAD = 0.29           # a cut with 0.05 all round
+PAD_M1 = 0.31        # Metal1 area 0.09 um2
+GAP = 0.8            # Activ to the next device's gate pad
+CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
+
+# pin points of the kit cells used in the core, on Metal1 (x, y)
+STDCELL_PINS = {
+    "sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.6)},
+    "sg13g2_inv_4": {"A": (0.9, 1.71), "Y": (2.39, 1.9)},
+    "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.7)},
+    "sg13g2_buf_1": {"A": (0.48, 2.095), "X": (1.45, 2.5)},
+}
+STDCELL_ORDER = {
+    "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
+    "sg13g2_inv_4": ["Y", "A", "VDD", "VSS"],
+    "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
+    "sg13g2_buf_1": ["X", "A", "VDD", "VSS"],
+}
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, size):
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Row:
+    """A line of devices above a channel of Metal2 tracks, one track a net.
+
+    Every pin drops on Metal3 straight down to its net's track, so the pins of
+    one row must stand at least 0.5 um apart in x.
+    """
+
+    def __init__(self, name, height):
+        self.name = name
+        self.height = height
+        self.items = []      # (cell, x, y, rotation)
+        self.shapes = []     # (layer, x0, y0, x1, y1) in row coordinates
+        self.pins = []       # (net, x, y, layer)
+        self.x = 0.0
+
+    def skip(self, space):
+        self.x += space
+
+    def shape(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def pin(self, net, x, y, layer=1):
+        self.pins.append((net, x, y, layer))
+
+
+# DEVICES
+
+def poly_contact(row, x, y):
+    row.shape(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    row.shape(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    row.shape(METAL1, x - PAD_M1 / 2, y - PAD_M1 / 2, x + PAD_M1 / 2, y + PAD_M1 / 2)
+
+
+def mos(row, device):
+    kind = "nmos" if "nmos" in device.model else "pmos"
+    ng = int(device.value("ng")) if "ng" in device.params else 1
+    cell = kit.pcell(kind, w=device.params["w"], l=device.params["l"], ng=ng)
+    x0 = row.x + 0.6
+    row.items.append((cell, x0, 0.0, 0))
+    stripes = sorted((p for p in cell.polygons if (p.layer, p.datatype) == METAL1), key=lambda p: p.bounding_box()[0][0])
+    centres = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in stripes})
+    finger = max(p.bounding_box()[1][1] for p in stripes)
+    drain, gate, source = device.nets[:3]
+    for index, centre in enumerate(centres):
+        row.pin(source if index % 2 == 0 else drain, x0 + centre, 0.2)
+
+    # gate bar and contact on the left
+    fingers = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == GATPOLY]
+    right = max(b[1][0] for b in fingers)
+    row.shape(GATPOLY, x0 - 0.6, finger + 0.1, x0 + right, finger + 0.4)
+    poly_contact(row, x0 - 0.45, finger + 0.25)
+    row.pin(gate, x0 - 0.45, finger + 0.25)
+    activ = max(p.bounding_box()[1][0] for p in cell.polygons if (p.layer, p.datatype) == ACTIV)
+    row.x = x0 + activ + GAP
+    return x0, x0 + activ, finger
+
+
+def tap(row, net, well=False):
+    cell = kit.pcell("ntap1" if well else "ptap1", w="1u", l="1u")
+    if well:
+        cell.filter([(32, 0)])  # no nBuLay under a plain well tie
+    x0 = row.x + 0.4
+    row.items.append((cell, x0, 0.0, 0))
+    row.pin(net, x0 + 0.5, 0.5)
+    row.x = x0 + 1.0 + GAP + 0.4
+    return x0
+
+
+def pmos_group(row, devices, supply="VDD"):
+    start = row.x
+    tap(row, supply, well=True)
+    tops = [mos(row, device)[2] for device in devices]
+    row.shape(NWELL, start + 0.1, -0.4, row.x - GAP + 0.35, max(tops) + 0.45)
+    row.skip(0.6)
+
+
+def resistor(row, device, segments=1, dummy_net=None):
+    w = device.value("w")
+    total = device.value("l")
+    each = round(total / segments / 0.005) * 0.005
+    params = dict(w=f"{w}u", l=f"{each:.3f}u", b=0)
+    if segments > 1:
+        params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing=f"{w + 0.9:.2f}u")
+    cell = kit.pcell("rppd", **params)
+    x0 = row.x + 0.4
+    row.items.append((cell, x0, 0.0, 0))
+    first, second = (device.nets[:2] if dummy_net is None else (dummy_net, dummy_net))
+    if segments % 2 == 0:
+        row.pin(first, x0 + w / 2, -0.28)
+        row.pin(second, x0 + (segments - 1) * (w + 0.9) + w / 2, -0.28)
+    else:
+        row.pin(first, x0 + 0.25, -0.28)
+        row.pin(second, x0 + w - 0.25, each + 0.28)
+    row.x = x0 + segments * w + (segments - 1) * 0.9 + 1.3
+    return x0
+
+
+def capacitor(row, top, bottom, w, l, y=2.4):
+    """A cap_cmim with both plates brought down to Metal3 below it."""
+    cell = kit.pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
+    x0 = row.x + 0.6
+    row.items.append((cell, x0, y, 0))
+
+    # bottom plate tab
+    xb = x0 - 0.35
+    row.shape(METAL5, x0 - 0.6, y - 2.2, x0 - 0.1, y - 0.6)
+    stack(row, xb, y - 1.95)
+    row.pin(bottom, xb, y - 1.95, 3)
+
+    # top plate tab and its Metal5 island
+    # The PCell insets its top plate by 0.53 um where the Vmim grid is centred.
+    xt = x0 + w - 1.4
+    yv = y - 1.25
+    row.shape(TOPMETAL1, xt - 0.82, yv - 0.63, xt + 0.82, y + 1.2)
+    row.shape(TOPVIA1, xt - 0.21, yv - 0.21, xt + 0.21, yv + 0.21)
+    row.shape(METAL5, xt - 0.31, y - 2.2, xt + 0.31, y - 0.94)
+    stack(row, xt, y - 1.95)
+    row.pin(top, xt, y - 1.95, 3)
+    row.x = x0 + w + CAP_GAP
+    return x0
+
+
+def stack(row, x, y):
+    """Via4 and Via3 down to a Metal3 pad."""
+    row.shape(VIA4, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    row.shape(METAL4, x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+    row.shape(VIA3, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    row.shape(METAL3, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+
+def stdcell_group(row, library, devices):
+    """Kit cells abutted, their rails tied on the left."""
+    start = row.x + 0.4
+    row.shape(METAL1, start, -0.22, start + 1.4, 0.22)
+    row.shape(METAL1, start, 3.56, start + 1.4, 4.0)
+    row.pin(devices[0].nets[-1], start + 0.3, 0.0)
+    row.pin(devices[0].nets[-2], start + 0.8, 3.78)
+    x = start + 1.4
+    for device in devices:
+        cell = library[device.model]
+        row.items.append((cell, x, 0.0, 0))
+        nets = dict(zip(STDCELL_ORDER[device.model], device.nets))
+        for name, (px, py) in STDCELL_PINS[device.model].items():
+            row.pin(nets[name], x + px, py, 0)
+        x += cell.bounding_box()[1][0] - 0.24
+    row.x = x + 1.2
+
+
+# SUBCIRCUITS
+
+def comparator(rows, devices, name):
+    """Preamplifier, StrongARM latch and SR latch of one comparator, on three rows."""
+    preamp, latch, logic = rows
+    get = lambda short: devices[f"{name}/x{short}"]  # noqa: E731
+    tap(preamp, "VSS")
+    for short in ("m1a", "m1b", "m2a", "m2b", "m1t", "m2t"):
+        mos(preamp, get(short))
+    for short in ("r1a", "r1b", "r2a", "r2b"):
+        resistor(preamp, get(short), segments=2)
+    for short in ("rla", "rlb"):
+        resistor(preamp, get(short), segments=6)
+    preamp.skip(1.0)
+
+    tap(latch, "VSS")
+    for short in ("mt", "mi1", "mi2", "mn1", "mn2"):
+        mos(latch, get(short))
+    latch.skip(0.6)
+    pmos_group(latch, [get(short) for short in ("mp1", "mp2", "mr1", "mr2", "mr3", "mr4")])
+    latch.skip(1.0)
+
+    stdcell_group(logic, rows.library, [get(short) for short in ("s1", "s2", "o")])
+    logic.skip(1.0)
+
+
+def transmission_gate(nrow, prow, devices, name):
+    mos(nrow, devices[f"{name}/xn"])
+    pmos_group(prow, [devices[f"{name}/xp"]])
+
+
+class Rows(list):
+    library = None
+
+
+def unit_cap(row, device, w, l):
+    capacitor(row, device.nets[0], device.nets[1], w, l)
+
+
+def dummy_cap(row, w, l):
+    capacitor(row, "VSS", "VSS", w, l)
+
+
+def branch_pair(rows, devices, names):
+    """Two branches' Cs and Cc, split into units and placed common-centroid."""
+    upper, lower = rows
+    cs, cc = 17.0 / 2, round((4.96 ** 2 / 2) ** 0.5 / 0.005) * 0.005
+    pattern = [("P", "N", "p", "n", "N", "P"), ("N", "P", "n", "p", "P", "N")]
+    for row, order in zip((upper, lower), pattern):
+        dummy_cap(row, cs, cs)
+        for name in names:
+            for unit in order:
+                device = {"P": "xcsp", "N": "xcsn", "p": "xccp", "n": "xccn"}[unit]
+                size = cs if unit in "PN" else cc
+                unit_cap(row, devices[f"{name}/{device}"], size, size)
+        dummy_cap(row, cs, cs)
+
+
+def ladder_unit(row, device):
+    resistor(row, device)
+
+
+def draw(devices, library, frozen=False):
+    rows = Rows()
+    rows.library = library
+
+    # DECOUPLING
+    decap = Row("decap", 30.0)
+    for short in ("xdtn3", "xdtn2", "xdtn1", "xdtm", "xdtp1", "xdtp2", "xdtp3"):
+        unit_cap(decap, devices[short], 25.0, 25.0)
+
+    # LADDER
+    ladder = Row("ladder", 5.0)
+    tap(ladder, "VSS")
+    for index in range(2):
+        resistor(ladder, devices["xl1"], dummy_net="VSS")
+    for index in range(1, 33):
+        ladder_unit(ladder, devices[f"xl{index}"])
+    for index in range(2):
+        resistor(ladder, devices["xl1"], dummy_net="VSS")
+    tap(ladder, "VSS")
+
+    # BIAS AND SUMMING CAPACITORS
+    bias = Row("bias", 13.0)
+    tap(bias, "VSS")
+    resistor(bias, devices["xrb"], segments=24)
+    tap(bias, "VSS")
+    mos(bias, devices["xmb"])
+    unit_cap(bias, devices["xdnb"], 10.0, 10.0)
+    unit_cap(bias, devices["xcpp"], 4.85, 4.85)
+    unit_cap(bias, devices["xcpn"], 4.85, 4.85)
+
+    # SUMMING BRANCHES
+    branch_rows = [Row(f"branch{n}", 11.0) for n in range(4)]
+    branch_pair(branch_rows[0:2], devices, ["xbx", "xba1"])
+    branch_pair(branch_rows[2:4], devices, ["xba2", "xbb"])
+
+    # SWITCHES
+    switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
+    tap(switch_n, "VSS")
+    for name in ("xbx", "xba1", "xba2", "xbb"):
+        for short in ("xvp", "xvn", "xcp1", "xcn1", "xcp2", "xcn2"):
+            transmission_gate(switch_n, switch_p, devices, f"{name}/{short}")
+        tap(switch_n, "VSS")
+    for short in ("xs1p", "xs1n", "xs2p", "xs2n", "xs3p", "xs3n", "xrp", "xrn"):
+        transmission_gate(switch_n, switch_p, devices, short)
+    tap(switch_n, "VSS")
+    phases = Row("phases", 5.0)
+    stdcell_group(phases, library, [devices["xi1"], devices["xi2"]])
+
+    # COMPARATORS
+    preamp, latch, logic = Row("preamp", 21.0), Row("latch", 5.0), Row("logic", 5.0)
+    rows_q = Rows([preamp, latch, logic])
+    rows_q.library = library
+    for index in range(1, 8):
+        start = max(preamp.x, latch.x, logic.x)
+        for row in rows_q:
+            row.x = start
+        comparator(rows_q, devices, f"xq{index}")
+
+    return [decap, ladder, bias, *branch_rows, switch_n, switch_p, phases, preamp, latch, logic]
+
+
+# ASSEMBLY
+
+def assemble(rows, ports, top_name="core"):
+    top = gdstk.Cell(top_name)
+    rows_of = defaultdict(set)
+    for row in rows:
+        for net, *_ in row.pins:
+            rows_of[net].add(row.name)
+    shared = sorted(net for net, names in rows_of.items() if len(names) > 1 or net in ports)
+    shared += [port for port in ports if port not in shared]
+    riser_x = {net: -1.0 - PITCH * index for index, net in enumerate(shared)}
+    left = min(riser_x.values()) - 1.0
+
+    y = 0.0
+    tracks_y = defaultdict(list)
+    problems = []
+    for row in rows:
+        # tracks: shared nets first, then local nets packed
+        spans = defaultdict(list)
+        for net, x, _, _ in row.pins:
+            spans[net].append(x)
+        order = [net for net in shared if net in spans]
+        local = sorted((net for net in spans if net not in shared), key=lambda net: min(spans[net]))
+        lanes = []  # right end of each local lane
+        lane_of = {}
+        for net in local:
+            low = min(spans[net])
+            for index, end in enumerate(lanes):
+                if end + PITCH * 1.2 <= low:
+                    lanes[index] = max(spans[net])
+                    lane_of[net] = index
+                    break
+            else:
+                lanes.append(max(spans[net]))
+                lane_of[net] = len(lanes) - 1
+        count = len(order) + len(lanes)
+        channel = count * PITCH + 1.0
+        base = y + channel + 1.0
+        track = {}
+        for index, net in enumerate(order):
+            track[net] = y + 0.5 + PITCH * index
+        for net, index in lane_of.items():
+            track[net] = y + 0.5 + PITCH * (len(order) + index)
+
+        # devices and local shapes
+        for cell, x, dy, rotation in row.items:
+            top.add(gdstk.Reference(cell, (x, base + dy), rotation=rotation))
+        for layer, x0, y0, x1, y1 in row.shapes:
+            box(top, layer, x0, base + y0, x1, base + y1)
+
+        # drops
+        xs = sorted(x for _, x, _, _ in row.pins)
+        problems += [f"{row.name}: pins at x {a:.3f} and {b:.3f}" for a, b in zip(xs, xs[1:]) if b - a < 0.455]
+        for net, x, py, layer in row.pins:
+            ty, pin_y = track[net], base + py
+            if layer == 1:
+                square(top, METAL1, x, pin_y, PAD_M1)
+            if layer <= 1:
+                square(top, VIA1, x, pin_y, CUT)
+                box(top, METAL2, x - PAD / 2, pin_y - 0.25, x + PAD / 2, pin_y + 0.25)
+            if layer <= 2:
+                square(top, VIA2, x, pin_y, CUT)
+                square(top, METAL3, x, pin_y, PAD)
+            box(top, METAL3, x - WIRE / 2, ty - 0.145, x + WIRE / 2, pin_y)
+            square(top, VIA2, x, ty, CUT)
+
+        # tracks
+        for net, ty in track.items():
+            ends = spans[net] + ([riser_x[net]] if net in riser_x else [])
+            box(top, METAL2, min(ends) - 0.145, ty - WIRE / 2, max(ends) + 0.145, ty + WIRE / 2)
+            if net in riser_x:
+                square(top, VIA2, riser_x[net], ty, CUT)
+                tracks_y[net].append(ty)
+        row.base = base
+        y = base + row.height + 1.5
+
+    # risers
+    for net, ys in tracks_y.items():
+        x = riser_x[net]
+        box(top, METAL3, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(max(ys) + 0.145, min(ys) + 1.0))
+        if net in ports:
+            top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=METAL3[0], texttype=LABEL))
+    missing = [port for port in ports if port not in tracks_y]
+    return top, problems, missing, left
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("netlist")
+    parser.add_argument("gds")
+    args = parser.parse_args()
+
+    circuits = netlist.read(Path(args.netlist).read_text())
+    ports, devices = netlist.flatten(circuits, "core")
+    library = kit.stdcells()
+    rows = draw(devices, library)
+    top, problems, missing, _ = assemble(rows, ports)
+    for row in rows:
+        print(f"{row.name}: {row.x:.1f} um wide")
+
+    drawn = {name for row in rows for name in getattr(row, "drawn", [])}
+    for problem in problems:
+        print("warning:", problem)
+    if missing:
+        print("warning: ports on no track:", " ".join(missing))
+    out = gdstk.Library("core", unit=1e-6, precision=1e-9)
+    out.add(top, *top.dependencies(True))
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    out.write_gds(args.gds)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"core: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(devices)} devices")
+
+
+if __name__ == "__main__":
+    main()
