@@ -110,12 +110,12 @@ def tap(row, net, well=False):
     return x0
 
 
-def pmos_group(row, devices, supply="VDD"):
+def pmos_group(row, devices, supply):
     start = row.x
     tap(row, supply, well=True)
     tops = [mos(row, device)[2] for device in devices]
     row.shape(NWELL, start + 0.1, -0.4, row.x - GAP + 0.35, max(tops) + 0.45)
-    row.skip(0.6)
+    row.skip(1.8)  # NW.b1, wells on other nets
 
 
 def resistor(row, device, segments=1, dummy_net=None):
@@ -174,6 +174,8 @@ def stack(row, x, y):
 
 def stdcell_group(row, library, devices):
     """Kit cells abutted, their rails tied on the left."""
+    if not devices:
+        return
     start = row.x + 0.4
     row.shape(METAL1, start, -0.22, start + 1.4, 0.22)
     row.shape(METAL1, start, 3.56, start + 1.4, 4.0)
@@ -192,37 +194,68 @@ def stdcell_group(row, library, devices):
 
 # SUBCIRCUITS
 
-def comparator(rows, devices, name):
-    """Preamplifier, StrongARM latch and SR latch of one comparator, on three rows."""
-    preamp, latch, logic = rows
-    get = lambda short: devices[f"{name}/x{short}"]  # noqa: E731
-    tap(preamp, "VSS")
-    for short in ("m1a", "m1b", "m2a", "m2b", "m1t", "m2t"):
-        mos(preamp, get(short))
-    for short in ("r1a", "r1b", "r2a", "r2b"):
-        resistor(preamp, get(short), segments=2)
-    for short in ("rla", "rlb"):
-        resistor(preamp, get(short), segments=6)
-    preamp.skip(1.0)
-
-    tap(latch, "VSS")
-    for short in ("mt", "mi1", "mi2", "mn1", "mn2"):
-        mos(latch, get(short))
-    latch.skip(0.6)
-    pmos_group(latch, [get(short) for short in ("mp1", "mp2", "mr1", "mr2", "mr3", "mr4")])
-    latch.skip(1.0)
-
-    stdcell_group(logic, rows.library, [get(short) for short in ("s1", "s2", "o")])
-    logic.skip(1.0)
+def members(devices, prefix):
+    return [device for name, device in devices.items() if name.startswith(prefix + "/")]
 
 
-def transmission_gate(nrow, prow, devices, name):
-    mos(nrow, devices[f"{name}/xn"])
-    pmos_group(prow, [devices[f"{name}/xp"]])
+def of_kind(group, kind):
+    return [device for device in group if kind in device.model]
 
 
-class Rows(list):
-    library = None
+def nmos_line(row, group, tap_every=14.0):
+    """NMOS in a line, with a substrate tie at least every 14 um (LU.b)."""
+    last = None
+    for device in group:
+        if last is None or row.x - last > tap_every:
+            last = tap(row, "VSS")
+        mos(row, device)
+
+
+def pmos_groups(row, group):
+    """PMOS in wells of their own body net, each well with its tie."""
+    bodies = {}
+    for device in group:
+        bodies.setdefault(device.nets[3], []).append(device)
+    for body, devices in bodies.items():
+        for start in range(0, len(devices), 6):
+            pmos_group(row, devices[start:start + 6], body)
+
+
+def resistor_line(row, group, height):
+    row.x = max(row.x, 0)
+    tap(row, "VSS")
+    for device in group:
+        length = device.value("l")
+        segments = 2 * -(-length // (2 * height))  # even, so both ends come out at the bottom
+        resistor(row, device, segments=int(segments))
+
+
+def comparator(rows, devices, name, library):
+    """One comparator: preamplifier, StrongARM latch and SR latch on five rows."""
+    preamp, loads, latch, wells, logic = rows
+    group = members(devices, name)
+    latch_names = {"xmt", "xmi1", "xmi2", "xmn1", "xmn2"}
+    nmos = of_kind(group, "nmos")
+    nmos_line(preamp, [device for device in nmos if device.name.split("/")[-1] not in latch_names])
+    resistor_line(loads, of_kind(group, "rppd"), 20.0)
+    nmos_line(latch, [device for device in nmos if device.name.split("/")[-1] in latch_names])
+    pmos_groups(wells, of_kind(group, "pmos"))
+    stdcell_group(logic, library, [device for device in group if device.model.startswith("sg13g2_")])
+
+
+def switches(nrow, prow, group):
+    nmos_line(nrow, of_kind(group, "nmos"))
+    pmos_groups(prow, of_kind(group, "pmos"))
+
+
+def boost(rows, devices, name, library):
+    """The boost cell: its capacitor, switches and inverter."""
+    capacitors, nrow, prow, logic = rows
+    group = members(devices, name)
+    for device in of_kind(group, "cap_cmim"):
+        unit_cap(capacitors, device, device.value("w"), device.value("l"))
+    switches(nrow, prow, group)
+    stdcell_group(logic, library, [device for device in group if device.model.startswith("sg13g2_")])
 
 
 def unit_cap(row, device, w, l):
@@ -252,65 +285,76 @@ def ladder_unit(row, device):
     resistor(row, device)
 
 
-def draw(devices, library, frozen=False):
-    rows = Rows()
-    rows.library = library
+def aligned(rows):
+    start = max(row.x for row in rows)
+    for row in rows:
+        row.x = start
+
+
+def draw(devices, library):
+    top_level = [device for name, device in devices.items() if "/" not in name]
+    instances = sorted({name.split("/")[0] for name in devices if "/" in name})
 
     # DECOUPLING
     decap = Row("decap", 30.0)
-    for short in ("xdtn3", "xdtn2", "xdtn1", "xdtm", "xdtp1", "xdtp2", "xdtp3"):
-        unit_cap(decap, devices[short], 25.0, 25.0)
+    for device in top_level:
+        if device.name.startswith("xdt"):
+            unit_cap(decap, device, device.value("w"), device.value("l"))
 
     # LADDER
     ladder = Row("ladder", 5.0)
+    units = sorted((device for device in top_level if device.name.startswith("xl")), key=lambda device: int(device.name[2:]))
     tap(ladder, "VSS")
     for index in range(2):
-        resistor(ladder, devices["xl1"], dummy_net="VSS")
-    for index in range(1, 33):
-        ladder_unit(ladder, devices[f"xl{index}"])
+        resistor(ladder, units[0], dummy_net="VSS")
+    for device in units:
+        ladder_unit(ladder, device)
     for index in range(2):
-        resistor(ladder, devices["xl1"], dummy_net="VSS")
+        resistor(ladder, units[0], dummy_net="VSS")
     tap(ladder, "VSS")
 
     # BIAS AND SUMMING CAPACITORS
-    bias = Row("bias", 13.0)
-    tap(bias, "VSS")
-    resistor(bias, devices["xrb"], segments=24)
-    tap(bias, "VSS")
-    mos(bias, devices["xmb"])
-    unit_cap(bias, devices["xdnb"], 10.0, 10.0)
-    unit_cap(bias, devices["xcpp"], 4.85, 4.85)
-    unit_cap(bias, devices["xcpn"], 4.85, 4.85)
+    bias_caps, bias, bias_wells = Row("bias_caps", 13.0), Row("bias", 21.0), Row("bias_wells", 5.0)
+    for device in of_kind(top_level, "cap_cmim"):
+        if not device.name.startswith("xdt"):
+            unit_cap(bias_caps, device, device.value("w"), device.value("l"))
+    resistor_line(bias, [device for device in of_kind(top_level, "rppd") if not device.name.startswith("xl")], 20.0)
+    bias_mos = [device for device in top_level if device.name.startswith(("xmb", "xpb"))]
+    nmos_line(bias, of_kind(bias_mos, "nmos"))
+    pmos_groups(bias_wells, of_kind(bias_mos, "pmos"))
 
     # SUMMING BRANCHES
+    branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
     branch_rows = [Row(f"branch{n}", 11.0) for n in range(4)]
-    branch_pair(branch_rows[0:2], devices, ["xbx", "xba1"])
-    branch_pair(branch_rows[2:4], devices, ["xba2", "xbb"])
+    branch_pair(branch_rows[0:2], devices, branches[0:2])
+    branch_pair(branch_rows[2:4], devices, branches[2:4])
 
     # SWITCHES
     switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
-    tap(switch_n, "VSS")
-    for name in ("xbx", "xba1", "xba2", "xbb"):
-        for short in ("xvp", "xvn", "xcp1", "xcn1", "xcp2", "xcn2"):
-            transmission_gate(switch_n, switch_p, devices, f"{name}/{short}")
-        tap(switch_n, "VSS")
-    for short in ("xs1p", "xs1n", "xs2p", "xs2n", "xs3p", "xs3n", "xrp", "xrn"):
-        transmission_gate(switch_n, switch_p, devices, short)
-    tap(switch_n, "VSS")
+    for name in branches:
+        switches(switch_n, switch_p, members(devices, name))
+    others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
+    loose = [device for device in of_kind(top_level, "sg13_lv") if device not in bias_mos]
+    switches(switch_n, switch_p, [device for name in others for device in members(devices, name)] + loose)
     phases = Row("phases", 5.0)
-    stdcell_group(phases, library, [devices["xi1"], devices["xi2"]])
+    stdcell_group(phases, library, [device for device in top_level if device.model.startswith("sg13g2_")])
+
+    # BOOST
+    boost_rows = [Row("boost_caps", 21.0), Row("boost_n", 3.0), Row("boost_p", 3.0), Row("boost_logic", 5.0)]
+    for name in instances:
+        if name.startswith("xboost"):
+            aligned(boost_rows)
+            boost(boost_rows, devices, name, library)
 
     # COMPARATORS
-    preamp, latch, logic = Row("preamp", 21.0), Row("latch", 5.0), Row("logic", 5.0)
-    rows_q = Rows([preamp, latch, logic])
-    rows_q.library = library
-    for index in range(1, 8):
-        start = max(preamp.x, latch.x, logic.x)
-        for row in rows_q:
-            row.x = start
-        comparator(rows_q, devices, f"xq{index}")
+    rows_q = [Row("preamp", 13.0), Row("loads", 21.0), Row("latch", 3.0), Row("wells", 6.0), Row("logic", 5.0)]
+    for name in instances:
+        if name.startswith("xq"):
+            aligned(rows_q)
+            comparator(rows_q, devices, name, library)
 
-    return [decap, ladder, bias, *branch_rows, switch_n, switch_p, phases, preamp, latch, logic]
+    rows = [decap, ladder, bias_caps, bias, bias_wells, *branch_rows, switch_n, switch_p, phases, *boost_rows, *rows_q]
+    return [row for row in rows if row.items]
 
 
 # ASSEMBLY
