@@ -16,6 +16,7 @@ WIRE = 0.2
 CUT = 0.19
 PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
+RISERS = {}          # nets that rise beside their own instance
 GAP = 0.8            # Activ to the next device's gate pad
 CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
 
@@ -285,6 +286,21 @@ def ladder_unit(row, device):
     resistor(row, device)
 
 
+def local_risers(rows, prefix):
+    """A column beside an instance for its own nets that cross its rows."""
+    seen = {}
+    for row in rows:
+        for net, *_ in row.pins:
+            if net.startswith(prefix + "/"):
+                seen.setdefault(net, set()).add(row.name)
+    crossing = sorted(net for net, names in seen.items() if len(names) > 1)
+    aligned(rows)
+    for index, net in enumerate(crossing):
+        RISERS[net] = rows[0].x + 0.5 + PITCH * index
+    for row in rows:
+        row.skip(PITCH * len(crossing) + 1.0)
+
+
 def aligned(rows):
     start = max(row.x for row in rows)
     for row in rows:
@@ -345,6 +361,7 @@ def draw(devices, library):
         if name.startswith("xboost"):
             aligned(boost_rows)
             boost(boost_rows, devices, name, library)
+            local_risers(boost_rows, name)
 
     # COMPARATORS
     rows_q = [Row("preamp", 13.0), Row("loads", 21.0), Row("latch", 3.0), Row("wells", 6.0), Row("logic", 5.0)]
@@ -352,6 +369,7 @@ def draw(devices, library):
         if name.startswith("xq"):
             aligned(rows_q)
             comparator(rows_q, devices, name, library)
+            local_risers(rows_q, name)
 
     rows = [decap, ladder, bias_caps, bias, bias_wells, *branch_rows, switch_n, switch_p, phases, *boost_rows, *rows_q]
     return [row for row in rows if row.items]
@@ -367,7 +385,9 @@ def assemble(rows, ports, top_name="core"):
             rows_of[net].add(row.name)
     shared = sorted(net for net, names in rows_of.items() if len(names) > 1 or net in ports)
     shared += [port for port in ports if port not in shared]
-    riser_x = {net: -1.0 - PITCH * index for index, net in enumerate(shared)}
+    left_side = [net for net in shared if net not in RISERS]
+    riser_x = {net: -1.0 - PITCH * index for index, net in enumerate(left_side)}
+    riser_x.update({net: x for net, x in RISERS.items() if net in shared})
     left = min(riser_x.values()) - 1.0
 
     y = 0.0
@@ -378,8 +398,11 @@ def assemble(rows, ports, top_name="core"):
         spans = defaultdict(list)
         for net, x, _, _ in row.pins:
             spans[net].append(x)
-        order = [net for net in shared if net in spans]
-        local = sorted((net for net in spans if net not in shared), key=lambda net: min(spans[net]))
+        order = [net for net in left_side if net in spans]
+        for net in spans:
+            if net in RISERS and net in shared:
+                spans[net].append(RISERS[net])
+        local = sorted((net for net in spans if net not in order), key=lambda net: min(spans[net]))
         lanes = []  # right end of each local lane
         lane_of = {}
         for net in local:
