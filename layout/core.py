@@ -17,6 +17,7 @@ CUT = 0.19
 PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
+QUIET = {"wp", "wn"}  # summing nodes: 1.5 um clear of every other wire
 GAP = 0.8            # Activ to the next device's gate pad
 CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
 
@@ -386,7 +387,11 @@ def assemble(rows, ports, top_name="core"):
     shared = sorted(net for net, names in rows_of.items() if len(names) > 1 or net in ports)
     shared += [port for port in ports if port not in shared]
     left_side = [net for net in shared if net not in RISERS]
-    riser_x = {net: -1.0 - PITCH * index for index, net in enumerate(left_side)}
+    riser_x, x = {}, -1.0
+    for net in left_side:
+        x -= 2 * PITCH if net in QUIET else 0
+        riser_x[net] = x
+        x -= 3 * PITCH if net in QUIET else PITCH
     riser_x.update({net: x for net, x in RISERS.items() if net in shared})
     left = min(riser_x.values()) - 1.0
 
@@ -415,14 +420,15 @@ def assemble(rows, ports, top_name="core"):
             else:
                 lanes.append(max(spans[net]))
                 lane_of[net] = len(lanes) - 1
-        count = len(order) + len(lanes)
-        channel = count * PITCH + 1.0
-        base = y + channel + 1.0
-        track = {}
-        for index, net in enumerate(order):
+        track, index = {}, 0
+        for net in order:
+            index += 2 if net in QUIET else 0
             track[net] = y + 0.5 + PITCH * index
-        for net, index in lane_of.items():
-            track[net] = y + 0.5 + PITCH * (len(order) + index)
+            index += 3 if net in QUIET else 1
+        for net, lane in lane_of.items():
+            track[net] = y + 0.5 + PITCH * (index + lane)
+        channel = (index + len(lanes)) * PITCH + 1.0
+        base = y + channel + 1.0
 
         # devices and local shapes
         for cell, x, dy, rotation in row.items:
