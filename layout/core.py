@@ -331,14 +331,14 @@ def draw(devices, library):
     tap(ladder, "VSS")
 
     # BIAS AND SUMMING CAPACITORS
-    bias_caps, bias, bias_wells = Row("bias_caps", 13.0), Row("bias", 21.0), Row("bias_wells", 5.0)
     for device in of_kind(top_level, "cap_cmim"):
         if not device.name.startswith("xdt"):
-            unit_cap(bias_caps, device, device.value("w"), device.value("l"))
-    resistor_line(bias, [device for device in of_kind(top_level, "rppd") if not device.name.startswith("xl")], 20.0)
+            unit_cap(decap, device, device.value("w"), device.value("l"))
+    ladder.height = 21.0
+    ladder.skip(1.0)
+    resistor_line(ladder, [device for device in of_kind(top_level, "rppd") if not device.name.startswith("xl")], 20.0)
     bias_mos = [device for device in top_level if device.name.startswith(("xmb", "xpb"))]
-    nmos_line(bias, of_kind(bias_mos, "nmos"))
-    pmos_groups(bias_wells, of_kind(bias_mos, "pmos"))
+    nmos_line(ladder, of_kind(bias_mos, "nmos"))
 
     # SUMMING BRANCHES
     branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
@@ -353,8 +353,9 @@ def draw(devices, library):
     others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
     loose = [device for device in of_kind(top_level, "sg13_lv") if device not in bias_mos]
     switches(switch_n, switch_p, [device for name in others for device in members(devices, name)] + loose)
-    phases = Row("phases", 5.0)
-    stdcell_group(phases, library, [device for device in top_level if device.model.startswith("sg13g2_")])
+    pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
+    switch_n.skip(1.0)
+    stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
 
     # BOOST
     boost_rows = [Row("boost_caps", 21.0), Row("boost_n", 3.0), Row("boost_p", 3.0), Row("boost_logic", 5.0)]
@@ -372,7 +373,7 @@ def draw(devices, library):
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    rows = [decap, ladder, bias_caps, bias, bias_wells, *branch_rows, switch_n, switch_p, phases, *boost_rows, *rows_q]
+    rows = [decap, ladder, *branch_rows, switch_n, switch_p, *boost_rows, *rows_q]
     return [row for row in rows if row.items]
 
 
