@@ -77,9 +77,19 @@ def poly_contact(row, x, y):
     row.shape(METAL1, x - PAD_M1 / 2, y - PAD_M1 / 2, x + PAD_M1 / 2, y + PAD_M1 / 2)
 
 
-def mos(row, device):
+def finger_count(width, tallest):
+    """Fewest fingers no taller than tallest, each a whole number of 10 nm."""
+    count = max(1, -(-width // tallest))
+    while abs(round(width / count, 2) * count - width) > 1e-6:
+        count += 1
+    return int(count)
+
+
+def mos(row, device, tallest=None):
     kind = "nmos" if "nmos" in device.model else "pmos"
     ng = int(device.value("ng")) if "ng" in device.params else 1
+    if tallest:
+        ng = finger_count(device.value("w"), tallest)
     cell = kit.pcell(kind, w=device.params["w"], l=device.params["l"], ng=ng)
     x0 = row.x + 0.6
     row.items.append((cell, x0, 0.0, 0))
@@ -112,10 +122,10 @@ def tap(row, net, well=False):
     return x0
 
 
-def pmos_group(row, devices, supply):
+def pmos_group(row, devices, supply, tallest=None):
     start = row.x
     tap(row, supply, well=True)
-    tops = [mos(row, device)[2] for device in devices]
+    tops = [mos(row, device, tallest)[2] for device in devices]
     row.shape(NWELL, start + 0.1, -0.4, row.x - GAP + 0.35, max(tops) + 0.45)
     row.skip(1.8)  # NW.b1, wells on other nets
 
@@ -204,23 +214,23 @@ def of_kind(group, kind):
     return [device for device in group if kind in device.model]
 
 
-def nmos_line(row, group, tap_every=14.0):
+def nmos_line(row, group, tallest=None, tap_every=14.0):
     """NMOS in a line, with a substrate tie at least every 14 um (LU.b)."""
     last = None
     for device in group:
         if last is None or row.x - last > tap_every:
             last = tap(row, "VSS")
-        mos(row, device)
+        mos(row, device, tallest)
 
 
-def pmos_groups(row, group):
+def pmos_groups(row, group, tallest=None):
     """PMOS in wells of their own body net, each well with its tie."""
     bodies = {}
     for device in group:
         bodies.setdefault(device.nets[3], []).append(device)
     for body, devices in bodies.items():
-        for start in range(0, len(devices), 6):
-            pmos_group(row, devices[start:start + 6], body)
+        for start in range(0, len(devices), 4):
+            pmos_group(row, devices[start:start + 4], body, tallest)
 
 
 def resistor_line(row, group, height):
@@ -233,15 +243,16 @@ def resistor_line(row, group, height):
 
 
 def comparator(rows, devices, name, library):
-    """One comparator: preamplifier, StrongARM latch and SR latch on five rows."""
-    preamp, loads, latch, wells, logic = rows
+    """One comparator: preamplifier, StrongARM latch and SR latch on six rows."""
+    tails, preamp, loads, wells, latch, logic = rows
     group = members(devices, name)
     latch_names = {"xmt", "xmi1", "xmi2", "xmn1", "xmn2"}
-    nmos = of_kind(group, "nmos")
-    nmos_line(preamp, [device for device in nmos if device.name.split("/")[-1] not in latch_names])
-    resistor_line(loads, of_kind(group, "rppd"), 20.0)
-    nmos_line(latch, [device for device in nmos if device.name.split("/")[-1] in latch_names])
-    pmos_groups(wells, of_kind(group, "pmos"))
+    nmos = [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] not in latch_names]
+    nmos_line(tails, [device for device in nmos if device.value("l") >= 2], tails.height)
+    nmos_line(preamp, [device for device in nmos if device.value("l") < 2], preamp.height)
+    resistor_line(loads, of_kind(group, "rppd"), loads.height - 1.0)
+    nmos_line(latch, [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] in latch_names], latch.height)
+    pmos_groups(wells, of_kind(group, "pmos"), wells.height)
     stdcell_group(logic, library, [device for device in group if device.model.startswith("sg13g2_")])
 
 
@@ -271,7 +282,11 @@ def dummy_cap(row, w, l):
 def branch_pair(rows, devices, names):
     """Two branches' Cs and Cc, split into units and placed common-centroid."""
     upper, lower = rows
-    cs, cc = 17.0 / 2, round((4.96 ** 2 / 2) ** 0.5 / 0.005) * 0.005
+
+    def side(device, units):
+        return round((device.value("w") * device.value("l") / units) ** 0.5 / 0.005) * 0.005
+
+    cs, cc = side(devices[f"{names[0]}/xcsp"], 4), side(devices[f"{names[0]}/xccp"], 2)
     pattern = [("P", "N", "p", "n", "N", "P"), ("N", "P", "n", "p", "P", "N")]
     for row, order in zip((upper, lower), pattern):
         dummy_cap(row, cs, cs)
@@ -366,7 +381,7 @@ def draw(devices, library):
             local_risers(boost_rows, name)
 
     # COMPARATORS
-    rows_q = [Row("preamp", 13.0), Row("loads", 21.0), Row("latch", 3.0), Row("wells", 6.0), Row("logic", 5.0)]
+    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 31.0), Row("wells", 10.0), Row("latch", 2.0), Row("logic", 5.0)]
     for name in instances:
         if name.startswith("xq"):
             aligned(rows_q)
