@@ -49,13 +49,16 @@ test: all benches/testmode_ramp.inc pytest logic-tb
 # LAYOUT
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-build/layout/core_lvs.spice: circuits/core.spice
-	@mkdir -p build/layout
-	awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' $< > $@
+CORE_SPICE ?= circuits/core.spice
+CORE_CELLS := $(CORE_SPICE) circuits/boost.spice
 
-build/layout/core.gds: layout/core.py layout/kit.py layout/netlist.py circuits/core.spice
+build/layout/core_lvs.spice: $(CORE_CELLS)
 	@mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/core.py circuits/core.spice $@
+	cat $^ | awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' > $@
+
+build/layout/core.gds: layout/core.py layout/kit.py layout/netlist.py $(CORE_CELLS)
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/core.py $@ $(CORE_CELLS)
 
 layout: build/layout/core.gds build/layout/core_lvs.spice
 

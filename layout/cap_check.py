@@ -86,7 +86,8 @@ def main():
             continue
         size = (device.value("w"), device.value("l"))
         expected = capacitance(*size)
-        unit = 8.5 if role.startswith("xcs") else 3.505 if role.startswith("xcc") else size[0]
+        parts = 4 if role.startswith("xcs") else 2 if role.startswith("xcc") else 1
+        unit = round((size[0] * size[1] / parts) ** 0.5 / 0.005) * 0.005  # as the layout splits it
 
         def fits(net, name):
             return net == name.replace("/", "_") or (net.startswith("net_") and "/" in name) or (net.startswith("net_") and name.islower())

@@ -17,7 +17,7 @@ CUT = 0.19
 PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
-QUIET = {"wp", "wn"}  # summing nodes: 1.5 um clear of every other wire
+QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
 GAP = 0.8            # Activ to the next device's gate pad
 CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
 
@@ -229,8 +229,15 @@ def pmos_groups(row, group, tallest=None):
     for device in group:
         bodies.setdefault(device.nets[3], []).append(device)
     for body, devices in bodies.items():
-        for start in range(0, len(devices), 4):
-            pmos_group(row, devices[start:start + 4], body, tallest)
+        chunk, width = [], 0.0
+        for device in devices:
+            size = device.value("l") + 1.9
+            if chunk and width + size > 14.0:
+                pmos_group(row, chunk, body, tallest)
+                chunk, width = [], 0.0
+            chunk.append(device)
+            width += size
+        pmos_group(row, chunk, body, tallest)
 
 
 def resistor_line(row, group, height):
@@ -243,8 +250,8 @@ def resistor_line(row, group, height):
 
 
 def comparator(rows, devices, name, library):
-    """One comparator: preamplifier, StrongARM latch and SR latch on six rows."""
-    tails, preamp, loads, wells, latch, logic = rows
+    """One comparator: preamplifier, StrongARM latch and SR latch on five rows."""
+    tails, preamp, loads, wells, latch = rows
     group = members(devices, name)
     latch_names = {"xmt", "xmi1", "xmi2", "xmn1", "xmn2"}
     nmos = [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] not in latch_names]
@@ -253,7 +260,7 @@ def comparator(rows, devices, name, library):
     resistor_line(loads, of_kind(group, "rppd"), loads.height - 1.0)
     nmos_line(latch, [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] in latch_names], latch.height)
     pmos_groups(wells, of_kind(group, "pmos"), wells.height)
-    stdcell_group(logic, library, [device for device in group if device.model.startswith("sg13g2_")])
+    stdcell_group(latch, library, [device for device in group if device.model.startswith("sg13g2_")])
 
 
 def switches(nrow, prow, group):
@@ -346,8 +353,9 @@ def draw(devices, library):
     tap(ladder, "VSS")
 
     # BIAS AND SUMMING CAPACITORS
+    summing_caps = [device for device in of_kind(top_level, "cap_cmim") if device.name.startswith("xcp")]
     for device in of_kind(top_level, "cap_cmim"):
-        if not device.name.startswith("xdt"):
+        if not device.name.startswith("xdt") and device not in summing_caps:
             unit_cap(decap, device, device.value("w"), device.value("l"))
     ladder.height = 21.0
     ladder.skip(1.0)
@@ -357,9 +365,12 @@ def draw(devices, library):
 
     # SUMMING BRANCHES
     branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
-    branch_rows = [Row(f"branch{n}", 11.0) for n in range(4)]
-    branch_pair(branch_rows[0:2], devices, branches[0:2])
-    branch_pair(branch_rows[2:4], devices, branches[2:4])
+    branch_rows = [Row(f"branch{n}", 11.0) for n in range(2)]
+    branch_pair(branch_rows, devices, branches[0:2])
+    aligned(branch_rows)
+    branch_pair(branch_rows, devices, branches[2:4])
+    for row, device in zip(branch_rows, summing_caps):
+        unit_cap(row, device, device.value("w"), device.value("l"))
 
     # SWITCHES
     switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
@@ -373,22 +384,20 @@ def draw(devices, library):
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
 
     # BOOST
-    boost_rows = [Row("boost_caps", 21.0), Row("boost_n", 3.0), Row("boost_p", 3.0), Row("boost_logic", 5.0)]
     for name in instances:
         if name.startswith("xboost"):
-            aligned(boost_rows)
-            boost(boost_rows, devices, name, library)
-            local_risers(boost_rows, name)
+            switch_n.skip(1.0)
+            boost([ladder, switch_n, switch_p, switch_p], devices, name, library)
 
     # COMPARATORS
-    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 31.0), Row("wells", 10.0), Row("latch", 2.0), Row("logic", 5.0)]
+    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 41.0), Row("wells", 10.0), Row("latch", 5.0)]
     for name in instances:
         if name.startswith("xq"):
             aligned(rows_q)
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    rows = [decap, ladder, *branch_rows, switch_n, switch_p, *boost_rows, *rows_q]
+    rows = [decap, ladder, *branch_rows, switch_n, switch_p, *rows_q]
     return [row for row in rows if row.items]
 
 
@@ -438,9 +447,9 @@ def assemble(rows, ports, top_name="core"):
                 lane_of[net] = len(lanes) - 1
         track, index = {}, 0
         for net in order:
-            index += 2 if net in QUIET else 0
+            index += 4 if net in QUIET else 0
             track[net] = y + 0.5 + PITCH * index
-            index += 3 if net in QUIET else 1
+            index += 5 if net in QUIET else 1
         for net, lane in lane_of.items():
             track[net] = y + 0.5 + PITCH * (index + lane)
         channel = (index + len(lanes)) * PITCH + 1.0
@@ -466,14 +475,15 @@ def assemble(rows, ports, top_name="core"):
                 square(top, VIA2, x, pin_y, CUT)
                 square(top, METAL3, x, pin_y, PAD)
             box(top, METAL3, x - WIRE / 2, ty - 0.145, x + WIRE / 2, pin_y)
-            square(top, VIA2, x, ty, CUT)
+            square(top, VIA3 if net in QUIET else VIA2, x, ty, CUT)
 
         # tracks
         for net, ty in track.items():
             ends = spans[net] + ([riser_x[net]] if net in riser_x else [])
-            box(top, METAL2, min(ends) - 0.145, ty - WIRE / 2, max(ends) + 0.145, ty + WIRE / 2)
+            layer = METAL4 if net in QUIET else METAL2
+            box(top, layer, min(ends) - 0.145, ty - WIRE / 2, max(ends) + 0.145, ty + WIRE / 2)
             if net in riser_x:
-                square(top, VIA2, riser_x[net], ty, CUT)
+                square(top, VIA3 if net in QUIET else VIA2, riser_x[net], ty, CUT)
                 tracks_y[net].append(ty)
         row.base = base
         y = base + row.height + 1.5
@@ -490,11 +500,11 @@ def assemble(rows, ports, top_name="core"):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("netlist")
     parser.add_argument("gds")
+    parser.add_argument("netlists", nargs="+")
     args = parser.parse_args()
 
-    circuits = netlist.read(Path(args.netlist).read_text())
+    circuits = netlist.read("\n".join(Path(path).read_text() for path in args.netlists))
     ports, devices = netlist.flatten(circuits, "core")
     library = kit.stdcells()
     rows = draw(devices, library)
