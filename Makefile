@@ -47,7 +47,7 @@ test: all benches/testmode_ramp.inc pytest logic-tb
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # LAYOUT
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(PYTHON)
 
 CORE_SPICE ?= circuits/core.spice
 CORE_CELLS := $(CORE_SPICE) circuits/boost.spice

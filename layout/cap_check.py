@@ -76,7 +76,7 @@ def main():
         failures += 1
 
     # SUMMING CAPACITORS
-    print(f"{'device':14} {'top':14} {'bottom':16} {'units':>5} {'area um2':>9} {'drawn fF':>9} {'schematic fF':>12} {'error %':>8}")
+    print(f"{'device':14} {'top':14} {'bottom':16} {'units':>5} {'area um2':>9} {'drawn fF':>9} {'schematic fF':>12} {'error %':>8} {'bottom wiring fF':>16}")
     used, bottoms = set(), {}
     order = sorted(wanted, key=lambda name: (name.split("_")[-1].startswith("xcc"), not wanted[name].nets[1].isupper(), name))
     for name in order:
@@ -109,7 +109,7 @@ def main():
         drawn = sum(capacitance(w, l) for w, l in group)
         error = 100 * (drawn - expected) / expected
         print(f"{name:14} {matched[0][0]:14} {matched[0][1]:16} {len(group):5d} {sum(w * l for w, l in group):9.2f} "
-              f"{drawn:9.2f} {expected:12.2f} {error:8.2f}")
+              f"{drawn:9.2f} {expected:12.2f} {error:8.2f} {wiring.get(matched[0][1], 0.0):16.2f}")
         if abs(error) > 100 * TOLERANCE:
             failures += 1
 
