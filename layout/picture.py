@@ -21,4 +21,4 @@ for (layer, datatype), colour in COLOURS.items():
     view.insert_layer(view.end_layers(), properties)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(sys.argv[2], 800, 1000)
+view.save_image(sys.argv[2], 800, 820)
