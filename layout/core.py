@@ -418,7 +418,6 @@ def assemble(rows, ports, top_name="core"):
         riser_x[net] = x
         x -= 3 * PITCH if net in QUIET else PITCH
     riser_x.update({net: x for net, x in RISERS.items() if net in shared})
-    left = min(riser_x.values()) - 1.0
 
     y = 0.0
     tracks_y = defaultdict(list)
@@ -495,7 +494,7 @@ def assemble(rows, ports, top_name="core"):
         if net in ports:
             top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=METAL3[0], texttype=LABEL))
     missing = [port for port in ports if port not in tracks_y]
-    return top, problems, missing, left
+    return top, problems, missing
 
 
 def main():
@@ -508,15 +507,11 @@ def main():
     ports, devices = netlist.flatten(circuits, "core")
     library = kit.stdcells()
     rows = draw(devices, library)
-    top, problems, missing, _ = assemble(rows, ports)
-    for row in rows:
-        print(f"{row.name}: {row.x:.1f} um wide")
-
-    drawn = {name for row in rows for name in getattr(row, "drawn", [])}
-    for problem in problems:
-        print("warning:", problem)
+    top, problems, missing = assemble(rows, ports)
     if missing:
-        print("warning: ports on no track:", " ".join(missing))
+        problems.append("ports on no track: " + " ".join(missing))
+    if problems:
+        sys.exit("\n".join(problems))
     out = gdstk.Library("core", unit=1e-6, precision=1e-9)
     out.add(top, *top.dependencies(True))
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
