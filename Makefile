@@ -52,15 +52,11 @@ LAYOUT_PYTHON ?= $(PYTHON)
 CORE_SPICE ?= circuits/core.spice
 CORE_CELLS := $(CORE_SPICE) circuits/boost.spice
 
-build/layout/core_lvs.spice: $(CORE_CELLS)
+# Both are drawn afresh on every call, because CORE_SPICE may name another netlist.
+layout:
 	@mkdir -p build/layout
-	cat $^ | awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' > $@
-
-build/layout/core.gds: layout/core.py layout/kit.py layout/netlist.py $(CORE_CELLS)
-	@mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/core.py $@ $(CORE_CELLS)
-
-layout: build/layout/core.gds build/layout/core_lvs.spice
+	cat $(CORE_CELLS) | awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' > build/layout/core_lvs.spice
+	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds $(CORE_CELLS)
 
 extract: layout
 	$(SIGNOFF) extract signoff/core.toml core

@@ -373,12 +373,16 @@ def draw(devices, library):
         unit_cap(row, device, device.value("w"), device.value("l"))
 
     # SWITCHES
+    # Switches on the summing nodes sit beside the branches, so wp and wn stay
+    # out of the switch rows and their risers stop at the preamplifiers.
     switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
-    for name in branches:
-        switches(switch_n, switch_p, members(devices, name))
     others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
     loose = [device for device in of_kind(top_level, "sg13_lv") if device not in bias_mos]
-    switches(switch_n, switch_p, [device for name in others for device in members(devices, name)] + loose)
+    group = [device for name in branches + others for device in members(devices, name) if "sg13_lv" in device.model] + loose
+    summing = [device for device in group if QUIET & set(device.nets)]
+    switches(switch_n, switch_p, [device for device in group if device not in summing])
+    aligned(branch_rows)
+    switches(branch_rows[0], branch_rows[1], summing)
     pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
     switch_n.skip(1.0)
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
@@ -397,7 +401,7 @@ def draw(devices, library):
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    rows = [decap, ladder, *branch_rows, switch_n, switch_p, *rows_q]
+    rows = [decap, ladder, switch_n, switch_p, *branch_rows, rows_q[1], rows_q[0], *rows_q[2:]]
     return [row for row in rows if row.items]
 
 
