@@ -495,8 +495,8 @@ def assemble(rows, ports, top_name="core"):
     for net, ys in tracks_y.items():
         x = riser_x[net]
         box(top, METAL3, x - WIRE / 2, min(ys) - 0.145, x + WIRE / 2, max(max(ys) + 0.145, min(ys) + 1.0))
-        if net in ports:
-            top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=METAL3[0], texttype=LABEL))
+        # Inner nets are labelled too, so that benches can probe them in the extraction.
+        top.add(gdstk.Label(net, (x, (min(ys) + max(ys)) / 2), layer=METAL3[0], texttype=LABEL))
     missing = [port for port in ports if port not in tracks_y]
     return top, problems, missing
 
