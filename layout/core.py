@@ -286,35 +286,31 @@ def dummy_cap(row, w, l):
     capacitor(row, "VSS", "VSS", w, l)
 
 
-def branch_pair(rows, devices, names):
-    """Two branches' Cs and Cc, split into units and placed common-centroid."""
-    upper, lower = rows
+def branch_unit(device, units):
+    return round((device.value("w") * device.value("l") / units) ** 0.5 / 0.005) * 0.005
 
-    def side(device, units):
-        return round((device.value("w") * device.value("l") / units) ** 0.5 / 0.005) * 0.005
 
-    cs, cc = side(devices[f"{names[0]}/xcsp"], 4), side(devices[f"{names[0]}/xccp"], 2)
+def branch(rows, devices, name):
+    """One branch's Cs and Cc, split into units and placed common-centroid on two rows."""
+    cs, cc = branch_unit(devices[f"{name}/xcsp"], 4), branch_unit(devices[f"{name}/xccp"], 2)
     pattern = [("P", "N", "p", "n", "N", "P"), ("N", "P", "n", "p", "P", "N")]
-    for row, order in zip((upper, lower), pattern):
-        dummy_cap(row, cs, cs)
-        for name in names:
-            for unit in order:
-                device = {"P": "xcsp", "N": "xcsn", "p": "xccp", "n": "xccn"}[unit]
-                size = cs if unit in "PN" else cc
-                unit_cap(row, devices[f"{name}/{device}"], size, size)
-        dummy_cap(row, cs, cs)
+    for row, order in zip(rows, pattern):
+        for unit in order:
+            device = {"P": "xcsp", "N": "xcsn", "p": "xccp", "n": "xccn"}[unit]
+            size = cs if unit in "PN" else cc
+            unit_cap(row, devices[f"{name}/{device}"], size, size)
 
 
 def ladder_unit(row, device):
     resistor(row, device)
 
 
-def local_risers(rows, prefix):
+def local_risers(rows, prefix, nets=()):
     """A column beside an instance for its own nets that cross its rows."""
     seen = {}
     for row in rows:
         for net, *_ in row.pins:
-            if net.startswith(prefix + "/"):
+            if (prefix and net.startswith(prefix + "/")) or net in nets:
                 seen.setdefault(net, set()).add(row.name)
     crossing = sorted(net for net, names in seen.items() if len(names) > 1)
     aligned(rows)
@@ -330,7 +326,7 @@ def aligned(rows):
         row.x = start
 
 
-def draw(devices, library):
+def draw(devices, library, ports):
     top_level = [device for name, device in devices.items() if "/" not in name]
     instances = sorted({name.split("/")[0] for name in devices if "/" in name})
 
@@ -363,31 +359,51 @@ def draw(devices, library):
     bias_mos = [device for device in top_level if device.name.startswith(("xmb", "xpb"))]
     nmos_line(ladder, of_kind(bias_mos, "nmos"))
 
-    # SUMMING BRANCHES
+    # SUMMING BRANCHES AND THEIR SWITCHES
+    # Each branch has its switches right below its capacitors and a riser
+    # column of its own, so its plates' nets never reach the left edge.
+    # Switches on the summing nodes stay in the capacitor rows, so wp and wn
+    # keep out of the switch rows.
     branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
     branch_rows = [Row(f"branch{n}", 11.0) for n in range(2)]
-    branch_pair(branch_rows, devices, branches[0:2])
-    aligned(branch_rows)
-    branch_pair(branch_rows, devices, branches[2:4])
+    switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
+    block = [switch_n, switch_p, *branch_rows]
+    others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
+    loose = [device for device in of_kind(top_level, "sg13_lv") if device not in bias_mos]
+    loose += [device for name in others for device in members(devices, name) if "sg13_lv" in device.model]
+    cs = branch_unit(devices[f"{branches[0]}/xcsp"], 4)
+    for row in branch_rows:
+        dummy_cap(row, cs, cs)
+    for name in branches:
+        aligned(block)
+        plates = set(devices[f"{name}/xcsp"].nets[1:2] + devices[f"{name}/xcsn"].nets[1:2])
+        group = members(devices, name) + [device for device in loose if plates & set(device.nets)]
+        loose = [device for device in loose if device not in group]
+        branch(branch_rows, devices, name)
+        mos_group = [device for device in group if "sg13_lv" in device.model]
+        summing = [device for device in mos_group if QUIET & set(device.nets)]
+        switches(switch_n, switch_p, [device for device in mos_group if device not in summing])
+        switches(branch_rows[0], branch_rows[1], summing)
+        local_risers(block, name, plates - set(ports))
+    aligned(block)
+    for row in branch_rows:
+        dummy_cap(row, cs, cs)
     for row, device in zip(branch_rows, summing_caps):
         unit_cap(row, device, device.value("w"), device.value("l"))
 
-    # SWITCHES
-    # Switches on the summing nodes sit beside the branches, so wp and wn stay
-    # out of the switch rows and their risers stop at the preamplifiers.
-    switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
-    others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
-    loose = [device for device in of_kind(top_level, "sg13_lv") if device not in bias_mos]
-    group = [device for name in branches + others for device in members(devices, name) if "sg13_lv" in device.model] + loose
-    summing = [device for device in group if QUIET & set(device.nets)]
-    switches(switch_n, switch_p, [device for device in group if device not in summing])
-    aligned(branch_rows)
+    # OTHER SWITCHES
+    summing = [device for device in loose if QUIET & set(device.nets)]
     switches(branch_rows[0], branch_rows[1], summing)
+    switches(switch_n, switch_p, [device for device in loose if device not in summing])
     pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
     switch_n.skip(1.0)
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
 
     # BOOST
+    # The boosted gates rise beside the last branch, next to their boost cells.
+    gates = {device.nets[0] for name in instances if name.startswith("xboost") for device in members(devices, name)
+             if device.name.endswith("/xgate_cascode")}
+    local_risers(block, "", gates)
     for name in instances:
         if name.startswith("xboost"):
             switch_n.skip(1.0)
@@ -401,7 +417,7 @@ def draw(devices, library):
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    rows = [decap, ladder, switch_n, switch_p, *branch_rows, rows_q[1], rows_q[0], *rows_q[2:]]
+    rows = [decap, ladder, *block, rows_q[1], rows_q[0], *rows_q[2:]]
     return [row for row in rows if row.items]
 
 
@@ -510,7 +526,7 @@ def main():
     circuits = netlist.read("\n".join(Path(path).read_text() for path in args.netlists))
     ports, devices = netlist.flatten(circuits, "core")
     library = kit.stdcells()
-    rows = draw(devices, library)
+    rows = draw(devices, library, ports)
     top, problems, missing = assemble(rows, ports)
     if missing:
         problems.append("ports on no track: " + " ".join(missing))
