@@ -406,8 +406,9 @@ def draw(devices, library, ports):
     local_risers(block, "", gates)
     for name in instances:
         if name.startswith("xboost"):
-            switch_n.skip(1.0)
+            aligned([ladder, switch_n, switch_p])
             boost([ladder, switch_n, switch_p, switch_p], devices, name, library)
+            local_risers([ladder, switch_n, switch_p], name)
 
     # COMPARATORS
     rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 41.0), Row("wells", 10.0), Row("latch", 5.0)]
