@@ -64,9 +64,21 @@ test: all benches/testmode_ramp.inc pytest logic-tb
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-# NOT BUILT YET
-layout extract:
-	@echo "the drawn core is not built yet (signoff/pending: layout)"; exit 1
+# LAYOUT
+LAYOUT_PYTHON ?= $(PYTHON)
+
+CORE_SPICE ?= circuits/core.spice
+CORE_CELLS := $(CORE_SPICE) circuits/boost.spice
+
+# Both are drawn afresh on every call, because CORE_SPICE may name another netlist.
+layout:
+	@mkdir -p build/layout
+	cat $(CORE_CELLS) | awk '/^[^*]/ && /(bottom-plate|wire) estimate/ {next} {print}' > build/layout/core_lvs.spice
+	$(LAYOUT_PYTHON) layout/core.py build/layout/core.gds $(CORE_CELLS)
+
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(LAYOUT_PYTHON) layout/cap_check.py build/extracted/core.spice
 
 model:
 	@echo "the model is not built yet (signoff/pending: model)"; exit 1
