@@ -60,7 +60,7 @@ crossings: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: all benches/testmode_ramp.inc pytest logic-tb
+test: all benches/testmode_ramp.inc pytest logic-tb layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

@@ -134,9 +134,9 @@ while k < ncase
   let td = (2 * k + 3) * period - 3e-9
   let high = 0
   foreach out t1 t2 t3 t4 t5 t6 t7
-    let level = -1
+    let level = 1e30
     meas tran level find v($out) at=$&td
-    if level < 0
+    if level > 1e29
       echo measure failed in case $&k
       quit 1
     end
