@@ -31,7 +31,7 @@ vrst rst_src 0 pwl(0 0 {ramp + 2*period} 0 {ramp + 2*period + 0.5n} {vdd})
 rrst rst_src rst_n 50
 vtm tm_src 0 0
 rtm tm_src tm_rst 50
-vdacen dacen_src 0 pwl(0 0 {ramp} {vdd})
+vdacen dacen_src 0 pwl(0 0 {ramp} 0 {ramp + 0.5n} {vdd})
 rdacen dacen_src dac_en 50
 
 xdut vdd 0 inp inn refp refm cm ibias clk rst_n tm_rst dac_en d0 d1 d2 wursa

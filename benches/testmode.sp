@@ -30,7 +30,7 @@ vclk clk_src 0 pulse(0 {vdd} {ramp} 0.5n 0.5n {period/2 - 0.5n} {period})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {ramp + 2*period} 0 {ramp + 2*period + 0.5n} {vdd})
 rrst rst_src rst_n 50
-vtm tm_src 0 pwl(0 0 {ramp} {vdd})
+vtm tm_src 0 pwl(0 0 {ramp} 0 {ramp + 0.5n} {vdd})
 rtm tm_src tm_rst 50
 vdacen dacen_src 0 0
 rdacen dacen_src dac_en 50
