@@ -62,7 +62,7 @@ pytest:
 
 test: all benches/testmode_ramp.inc pytest logic-tb layout
 	@cat signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # LAYOUT
 LAYOUT_PYTHON ?= $(PYTHON)

@@ -1,5 +1,6 @@
 * Wursa input-referred in-band noise, an estimate from .noise per phase
 .include ../circuits/integrator1.spice
+.include ../circuits/reset.spice
 .include cmfb_follower.inc
 
 .param period=195.3125n
