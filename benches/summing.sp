@@ -1,4 +1,5 @@
 Summing network gain with the quantizer clocked
+.include ../circuits/clkgen.spice
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}

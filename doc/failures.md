@@ -185,3 +185,85 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Seen: with `uic` and a 20 ns supply ramp `sampler` stopped with
   "timestep too small" at 3.71 us (node vrefp).
 - Fix: a 100 ns supply ramp.
+
+## Preamplifier outputs clipped in PH1
+
+- Seen: with a gain of 4 the outer comparators' preamplifier outputs, about
+  0.8 V in PH1, did not settle before PQ (`summing`, schematic).
+- Fix: a PMOS shorts each preamplifier's outputs while PH2 is low.
+
+## Preamplifier gain near 1
+
+- Seen: the first sizing of the new preamplifier gave a gain of about 1.
+- Cause: the PMOS load sources drew more than the tails supplied, so they
+  sat in triode.
+- Fix: mirror ratios of 1.75 for the loads and 1.4 for the tails.
+
+## Summing gain after the new comparators
+
+- Seen: alpha fell to 0.97, and the X branch read about 1.3% higher than
+  the V1 and V2 branches (`summing`, schematic).
+- Cause: the larger comparator inputs raised Cp, and the X branch's
+  transmission gates put more junction on its Cc plates.
+- Fix: Cc of 60.4 fF, the deliberate Cp MIM cut to 7.6 fF, and 1.5 um Cc
+  switches in the V1 and V2 branches.
+
+## Summing bench stalls at ss_cold
+
+- Seen: the operating point failed with the default solver, and the
+  transient then stopped at strobe edges ("trouble with node vrefp").
+- Fix: KLU, a 0.5 ns `.tran` step and 10 pF on the bench's reference and
+  VCM sources, each with its reason in the deck. itl4 did not help.
+
+## Comparator levels read as failed measures
+
+- Seen: on the extracted core the summing bench stopped with "measure
+  failed" although every strobe was found.
+- Cause: a low comparator output of about -30 nV fell below the deck's
+  sentinel of -1 V test (`level < 0`).
+- Fix: the sentinel is 1e30 and the test `level > 1e29`.
+
+## Noise bench lost the test-mode reset
+
+- Seen: every `noise` run stopped with "unknown subckt ... wursa_reset".
+- Cause: the reset cell's include moved from the integrators to the top
+  cell, and the noise bench includes only `integrator1`.
+- Fix: the noise bench includes the reset cell itself.
+
+## Narrow top-plate tab on the smallest MIM
+
+- Seen: KLayout's deck reported eight TM1.a errors at the two 2.2 um Cp
+  capacitors after Cp was cut from 3.6 um.
+- Cause: the PCell's TopMetal1 plate of a 2.2 um capacitor is 1.26 um wide,
+  narrower than TM1.a's 1.64 um, and the tab left a sliver beside it.
+- Fix: a plate narrower than 1.84 um is covered whole by its tab.
+
+## Layout first cuts
+
+- Seen, in order: the kit's PCells did not load (`No module named 'cni'`),
+  some top plates floated, NBL.a from the n-well tie PCell, about 1,600
+  errors on folded resistors (pSD.b, EXTB.b/c, Sal.b), M1.d, M3.d, LU.a and
+  LU.b, and LVS opens on single-segment 0.5 um resistors.
+- Fix, in order: the PCell API's python folder on the path, the top-plate
+  tab moved inward over the plate, no buried layer in the tie, resistor
+  segments w + 0.9 um apart, 0.31 um pads, risers of at least 1 um and a
+  tie every 14 um, and an even number of resistor segments.
+
+## Whole-IP runs stop with "timestep too small"
+
+- Seen: in a whole `signoff run` of the merged blocks (schematic, clean
+  clone), six of the twelve long runs stopped with "timestep too small,
+  cause unrecorded": modulator ss_cold at 1.198 us, test mode ss_cold
+  samples 1 to 3 at 1.589, 0.614 and 0.606 us, tt sample 1 at 0.403 us and
+  ff_hot sample 2 at 12.3 us.
+- Tried on the four early cases, each cut to 2.6 us: `abstol=1e-10`,
+  `abstol=1e-9`, `chgtol=1e-13`, `maxord=1`, `gmin=1e-10`, `xtrtol=7`, no
+  KLU, the enables stepped after the supply ramp, the logic's clock bridge
+  delayed by 20 ns, and the logic's unknown outputs forced low. Each option
+  moved the stops, mended some runs and stopped others. The clock bridge
+  and the unknown outputs left every stop at exactly the same time.
+- Taking the d_cosim instance and its bridges out (outputs tied low, which
+  test mode drives anyway) let all three test-mode cases run through.
+- Cause: not found. The mixed-signal time-step control with the d_cosim
+  instance present is the suspect.
+- Fix: none yet. The runs that stop are listed in the pending list.
