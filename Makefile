@@ -29,13 +29,13 @@ benches/testmode_ramp.inc: benches/make_testmode_ramp.py
 	$(PYTHON) $<
 
 # SIMULATION
-# The modulator bench runs 222 clock cycles after its supply ramp.
+# The modulator bench runs 221 clock cycles after its supply ramp.
 sim-typ: rtl
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/wursa.toml modulator --corner tt --out build/sim-typ > build/sim-typ.log 2>&1 & run=$$!; \
 	while kill -0 $$run 2>/dev/null; do \
 		sleep 30; \
-		grep -ho 'cycle [0-9]*' build/sim-typ/spec/modulator/tt/run.log 2>/dev/null | tail -n 1 | sed 's/$$/ of 222/'; \
+		grep -ho 'cycle [0-9]*' build/sim-typ/spec/modulator/tt/run.log 2>/dev/null | tail -n 1 | sed 's/$$/ of 221/'; \
 	done; wait $$run || true
 	@cat build/sim-typ.log
 	@grep -q 'dc_mean=' build/sim-typ.log || { echo "the modulator run printed no dc_mean" >&2; exit 1; }

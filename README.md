@@ -9,9 +9,13 @@ sharing, made exact by cross-coupled compensation capacitors Cc = Cp/4, as
 in "A novel approach to implement summing function for feedforward
 delta-sigma AD modulator" (sections 2.1 and 2.2).
 
-This is the first whole circuit: every block is first-cut transistors, the
-data-weighted averaging runs in the loop as SystemVerilog through d_cosim,
-and the modulator does its job at the typical corner. Nothing is drawn yet.
+Every block is transistors on `sg13_lv`, the data-weighted averaging runs in
+the loop as SystemVerilog through d_cosim, and every switch that passes a
+level near VCM is an NMOS with its gate boosted to VCM + VDD by one shared
+cell, `boost`. The core (summing network, seven comparators and their
+ladder) is drawn with a short gdstk script on the kit's PCells, and is DRC
+and LVS clean. Its extraction is checked in its own configuration and is
+not yet in the modulator's loop.
 
 ## Block diagram
 
@@ -45,45 +49,87 @@ and the modulator does its job at the typical corner. Nothing is drawn yet.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from
-the whole `signoff run signoff/wursa.toml` of `.ci/run` on a clean clone at
-the three corners, which ended in SIGNOFF OPEN. Rows that are not met are listed, with their
-reasons, in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/wursa.toml` of
+`.ci/run` on a clean clone (schematic, three corners, three mismatch
+samples for test mode), except the summing row on the extracted core, which
+comes from `signoff run signoff/core.toml` in the same run. Rows that are
+not met are listed, with their reasons, in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | 0.3743 | 0.3771 | `modulator` |
-| power (mW) | 1.7 at tt | 0.566 | | | `modulator` |
-| startup (cycles) | 20 | 11 | 185 | 12 | `modulator` |
-| in_band_noise (uV rms, estimate) | 18 | 17.0 | 13.7 | 21.8 | `noise` |
-| summing_gain_error (%) | 1.5 | 0.22 | 31.7 | 0.76 | `summing` |
-| summing_gain_variation (%, stretch) | 0.2 | 0.32 | 32.3 | 0.28 | `summing` |
-| testmode_error (LSB, worst of 3 samples) | 0.5 | 0.40 | 0.97, 2 runs stopped | 0.46 | `testmode` |
-| testmode_transitions (of 3 samples) | 7 | 7, 7, 7 | 7, 2 runs stopped | 7, 6, 7 | `testmode` |
-| ota1_stability (deg) | 60 | 80.0 | 79.8 | 80.2 | `stability` |
-| ota1_cm_stability (deg) | 45 | 108.0 | 106.8 | 111.0 | `stability` |
-| ota2_stability (deg) | 60 | 86.4 | 86.1 | 86.9 | `stability` |
-| ota2_cm_stability (deg) | 45 | 94.7 | 94.4 | 95.7 | `stability` |
-| sampler_sfdr (dB, stretch) | 80 | 105.2 | 105.8 | 101.6 | `sampler` |
-| model_sndr, model_agreement | | not built | | | |
-| logic_bench, logic_reset, flow rows | | not built | | | |
+| row | limit | tt | ss_cold | ff_hot | netlist | run |
+|---|---|---|---|---|---|---|
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3771 | schematic | `modulator` |
+| power (mW) | 1.7 at tt | 0.542 | | | schematic | `modulator` |
+| startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
+| in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
+| summing_gain_error (%) | 1.5 | 1.09 | 0.57 | 0.98 | schematic | `summing` |
+| summing_gain_error (%) | 1.5 | 29.4 | 96.3 | 12.3 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_variation (%, stretch) | 0.2 | 0.82 | 0.85 | 1.07 | schematic | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.30, 0.23, 0.38 | stopped, stopped, stopped | 0.38, stopped, 0.52 | schematic | `testmode` |
+| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
+| ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
+| ota1_cm_stability (deg) | 45 | 103.4 | 102.8 | 105.4 | schematic | `stability` |
+| ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
+| ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
+| sampler_sfdr (dB, stretch) | 80 | 109.4 | 102.8 | 103.1 | schematic | `sampler` |
+| boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
+| boost_gate_source (of VDD) | 1.0 | 0.906 | 0.916 | 0.892 | schematic | `boost` |
+| model_sndr, model_agreement | | not built | | | | |
+| logic_bench, logic_reset, flow rows | | not built | | | | |
 
-`make sim-typ` printed a mean output code of 0.37714 at +0.3 V, 1.2 V and
-27 C (ideal 0.375). Other block figures at tt from the same runs:
+"Stopped" marks a run that ngspice ended with "timestep too small" (see
+the failure notes): the ss_cold modulator at 1.98 us, test mode at ss_cold
+at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at 12.3 us. The one
+test-mode miss that ran through is ff_hot sample 3 at 0.52 LSB, whose
+thresholds move outward with j as the core's own threshold runs showed.
 
-| figure | value | run |
-|---|---|---|
-| ota1 DC gain, unity-gain frequency, current | 52.8 dB, 61 MHz, 210 uA | `stability` |
-| ota2 DC gain, unity-gain frequency, current | 45.2 dB, 73 MHz, 56 uA | `stability` |
-| core power with clocks running | 180 uW | `summing` |
-| clkgen non-overlap, PQ and PH2D delays after PH2 | 1.81 ns, 4.1 ns, 10.5 ns (ss_cold 2.52, 5.9, 14.1 ns; ff_hot 1.46, 3.2, 8.4 ns) | `clkgen` |
-| noise terms: sampling, integrating phase, ota1 in band | 7.3, 13.6, 7.2 uV | `noise` |
+Other block figures from the same runs:
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| ota1, ota2 DC gain (dB) | 63.1, 54.0 | 63.2, 55.0 | 60.9, 51.7 | `stability` |
+| noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 9.14, 5.86 | 6.10, 7.62, 5.08 | 8.91, 11.29, 7.05 | `noise` |
+| core power with clocks running, IBIAS included (uW) | 224 | 184 | 271 | `summing` |
+| core boosted gates g1, g2 (V) | 1.66, 1.62 | 1.56, 1.53 | 1.75, 1.70 | `summing` |
+| largest gate-source voltage on g1, g2 (V) | 1.18, 1.15 | 1.09, 1.07 | 1.27, 1.23 | `summing` |
+| clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.81, 4.1, 10.5 | 2.52, 5.9, 14.1 | 1.46, 3.2, 8.4 | `clkgen` (first circuit, unchanged) |
+
+Outside the rows, ota1's output keeps its gain within 6 dB up to 0.147 V a
+side from VCM at ss_cold (a side run of ota1 alone in open loop, not kept as
+a bench), which covers V1's peak of about 0.13 V a side but not the 0.25 V
+aimed at.
 
 The noise figure is an estimate from .noise with the phases held static,
 because ngspice has no periodic noise analysis and its devices are silent
 in a transient. The sampled noise of each phase is integrated from 10 Hz
 to 20 GHz and folded into the band by 1/OSR, and the first OTA's own noise
 from 10 Hz to 20 kHz is added at gain 1.
+
+## Drawn core
+
+`make layout` draws `core` from `circuits/core.spice` with the kit's
+KLayout PCells, one at a time, in hand-placed rows: the four summing
+branches with Cs in four units and Cc in two per side, common-centroid over
+two rows with dummies, the seven preamplifiers in one row in the same
+orientation, the 32 unit rppd of the ladder with two dummies at each end,
+and the seven 1 pF tap capacitors in the row below it.
+
+![drawn core](doc/core_layout.png)
+
+| figure | value | run |
+|---|---|---|
+| size | 378.9 by 282.6 um (1.071e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
+| DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 60.83, 7.61 fF against 436.22, 60.35, 7.61 fF in the schematic, within 0.8% | `make extract` |
+| wiring on the summing nodes wp, wn | 130.3, 142.7 fF, against the 5 fF estimate | `make extract` |
+| wiring on the boosted gates g1, g2 | 105, 160 fF, against about 50 fF designed | `make extract` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 29.4, 96.3, 12.3% with 14 codes wrong at each | `signoff run signoff/core.toml` |
+| planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
+
+The extracted alpha fails because the drawn wiring on the summing nodes is
+26 times the schematic's estimate and the boosted gates carry twice the
+load their boost capacitor was sized for. Cc, the deliberate part of Cp and
+the boost capacitors are resized from the extraction next, and the core is
+drawn tighter, before its extraction goes into the modulator.
 
 ## Tools and set-up
 
@@ -96,7 +142,8 @@ The project needs these tools on the machine:
   that everything still failing is listed in `signoff/pending`.
 - ngspice 45 with OSDI and d_cosim (`ivlng`), and Icarus Verilog.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with NumPy and pytest (`requirements.txt`).
+- Python 3 with NumPy, pytest, gdstk and the KLayout module
+  (`requirements.txt`), for the measurement code and the core's layout.
 
 Two commands do all the set-up and checking on a fresh machine:
 
@@ -105,41 +152,58 @@ Two commands do all the set-up and checking on a fresh machine:
 | `make sim-typ` | builds the averaging logic and runs the whole modulator at +0.3 V, 1.2 V and 27 C, then prints the mean output code |
 | `make test` | device tables, logic build, pytest, the logic testbench, the pending list, then `signoff run` whole on each configuration in `signoff/` |
 
-`.ci/run` installs what is missing and calls `make test`. Other targets are
-`make tables` (gm/ID, fT, gm/gds and intrinsic delay of `sg13_lv` into
-`build/tables/`), `make testmode` and `make logic-tb`. `make layout extract`
-and `make model` stop with an error until the drawn core and the model exist.
+`.ci/run` installs what is missing and calls `make test`, which draws the
+core first. Other targets:
+
+| target | does |
+|---|---|
+| `make tables` | gm/ID, fT, gm/gds and intrinsic delay of `sg13_lv` into `build/tables/` |
+| `make layout` | draws `core` into `build/layout/core.gds`, with its LVS netlist (the schematic less its wire and bottom-plate estimates) |
+| `make extract` | extracts the drawn core into `build/extracted/core.spice` and checks each MIM against its drawn area |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make testmode`, `make logic-tb` | the test-mode bench at tt, and the averaging logic's own testbench |
+
+`make model` stops with an error until the model exists.
 
 ## Simulation time
 
-The whole modulator has 687 MOS devices, 84 rppd resistors and 65 cap_cmim
+The whole modulator has 763 MOS devices, 84 rppd resistors and 71 cap_cmim
 capacitors. Its time points per clock cycle set the cost of the two long
-benches, so we count them on every change of the benches.
+benches, so we count them on every change of the benches. The long decks
+set `xtrtol=5` and KLU (with `xtrtol=7` the supply ramp stalled at
+ss_cold), and the averaging logic prints every tenth cycle, which
+`make sim-typ` shows while it runs.
 
-| run | time step cap | points a cycle | wall time, one thread |
-|---|---|---|---|
-| first typical `modulator` run (226 cycles) | 0.2 ns | about 1,500 | did not finish in 60 min |
-| `testmode`, tt, three samples (109 cycles) | 0.2 ns | 1,565 | 34 min each |
-| `modulator`, tt (226 cycles) | 2 ns | 886 | 51 min |
-| `testmode`, 25-cycle cut | 2 ns | 735 | 4.7 min |
+| run | points a cycle | wall time, one thread, eight runs side by side |
+|---|---|---|
+| `modulator`, tt (221 cycles) | 590 | 56.3 min |
+| `modulator`, ff_hot (221 cycles) | 565 | 53.6 min |
+| `testmode`, tt sample 1 (134 cycles) | 612 | 37.5 min |
+| `testmode`, ff_hot sample 1 (134 cycles) | 581 | 34.6 min |
+| first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
 
-The `.tran` step of ngspice also caps the time step, and at 0.2 ns it set
-most of the points. A 2 ns cap leaves the edges to the breakpoints and the
-error control, and gave the same comparator decisions and the same
-modulator mean as the 0.2 ns and reltol 1e-3 runs we compared. The budget
-in `signoff/wursa.toml` is 90 min for a modulator corner and 60 min for a
-test-mode sample. With eight cores `.ci/run` on a clean clone took 59 min,
-set by the three modulator corners running side by side (ss_cold is the
-slowest). The CI aim of 45 minutes is not met yet.
+About 500 of the 590 points of a modulator cycle fall in the first 10 ns
+of PH1 and in the 25 ns from the end of PH1 to PH2D, where the clock edges,
+the boost cells, the comparators and the logic's bridges all move. The
+quiet parts run at the 2 ns cap of the `.tran` step.
+
+`.ci/run` on a clean clone took 62.6 min on eight cores, set by the three
+modulator corners and the nine test-mode samples. This is above the 45
+minutes set: a test-mode sample takes about three times its 12 minute
+budget and a modulator corner about twice its 30 minutes, at about 26 ms a
+time point for the whole IP with eight runs side by side. The budgets in `signoff/wursa.toml` are 90
+min for a modulator corner and 60 min for a test-mode sample.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file: `sampler`, `dac`, `ota1`, `ota2`, `core`, `clkgen`, the wrappers `integrator1`, `integrator2` and the top `wursa` |
+| `circuits/` | one block a file: `sampler`, `dac`, `ota1`, `ota2`, `core`, `clkgen`, the shared `boost` cell and the test-mode `reset`, the wrappers `integrator1`, `integrator2` and the top `wursa` |
+| `layout/` | the core's gdstk script, its kit and netlist helpers, the MIM area check and the picture |
 | `rtl/`, `tb/` | the averaging logic, its testbench and the d_cosim wrapper |
 | `benches/` | the ngspice decks of the rows and their post scripts |
 | `wursa/` | device tables and the measurement code (raw-file reader, SNDR and SFDR, transition finder, cycle records) |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `doc/` | the design review table, the design failures, the crossings and the layout picture |

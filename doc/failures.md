@@ -266,4 +266,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   test mode drives anyway) let all three test-mode cases run through.
 - Cause: not found. The mixed-signal time-step control with the d_cosim
   instance present is the suspect.
-- Fix: none yet. The runs that stop are listed in the pending list.
+- Fix: none yet. With the enables stepped after the supply ramp the whole
+  CI run stops in five runs: the modulator at ss_cold at 1.98 us, test
+  mode at ss_cold at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at the
+  same 12.3 us. They are listed in the pending list.
