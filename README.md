@@ -80,7 +80,8 @@ not met are listed, with their reasons, in `signoff/pending`.
 the failure notes): the ss_cold modulator at 1.98 us, test mode at ss_cold
 at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at 12.3 us. The one
 test-mode miss that ran through is ff_hot sample 3 at 0.52 LSB, whose
-thresholds move outward with j as the core's own threshold runs showed.
+thresholds move outward with j, as a threshold run of the core alone
+with mismatch (not kept as a bench) showed at up to 0.63 LSB.
 
 Other block figures from the same runs:
 
