@@ -125,8 +125,10 @@ started from and the run that now covers it.
      - Every switch that passes a level near VCM is an NMOS with its gate boosted to
        VCM + VDD by the shared ``boost`` cell (core, integrator2, both CMFBs, the
        test-mode resets). The test-mode resets run as two switches, one boosted in
-       each phase, so every boosted gate is refreshed each cycle. The Cc cross
-       switches, whose plates swing past the oxide limit, keep a wider drive.
+       each phase, so every boosted gate is refreshed each cycle. The X branch's Cc
+       cross switches, whose plates swing past the oxide limit, stay transmission
+       gates, and the CMFB switches on CMC and vbref keep a VDD gate with their PMOS
+       half, which cancels their charge injection.
      - ``boost_gate_level`` at ss_cold and ``boost_gate_source`` at every corner
        (``boost`` bench); ``summing_gain_error`` and ``startup`` at every corner;
        the crossings
@@ -164,7 +166,9 @@ started from and the run that now covers it.
      - The noise, stability and sampler benches reached their operating point only
        through the transient fallback.
      - minor
-     - Initial conditions from the settled transient, checked against it.
+     - Each bench starts its transient with ``uic`` from a supply ramp, and the
+       noise and stability benches print their operating point against the settled
+       transient (``v1_op_mv``, ``op_cm_error_mv``).
      - those benches' logs
    * - R18
      - Two summing cases could not judge a decision (W on or 0.06 LSB from a
