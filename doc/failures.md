@@ -270,3 +270,9 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   CI run stops in five runs: the modulator at ss_cold at 1.98 us, test
   mode at ss_cold at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at the
   same 12.3 us. They are listed in the pending list.
+- Lead: the logic's output bridges are ideal voltage sources on the DAC's
+  gate inputs. With 2 kohm in series with each output, about a small
+  standard cell's drive, the ss_cold modulator and test-mode samples 1 and
+  3 ran through their stopping points (cuts to 2.6 and 4.6 us of the CI
+  run's decks). This goes into the top cell next, checked on every long
+  run before the pending rows are taken out.
