@@ -51,9 +51,10 @@ not yet in the modulator's loop.
 
 The figures below come from the whole `signoff run signoff/wursa.toml` of
 `.ci/run` on a clean clone (schematic, three corners, three mismatch
-samples for test mode), except the summing row on the extracted core, which
-comes from `signoff run signoff/core.toml` in the same run. Rows that are
-not met are listed, with their reasons, in `signoff/pending`.
+samples for test mode). The summing row on the extracted core comes from
+`signoff run signoff/core.toml` in a second clean-clone `.ci/run`, after
+the core's fault patch and bench had been mended. Rows that are not met
+are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
