@@ -274,5 +274,6 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   gate inputs. With 2 kohm in series with each output, about a small
   standard cell's drive, the ss_cold modulator and test-mode samples 1 and
   3 ran through their stopping points (cuts to 2.6 and 4.6 us of the CI
-  run's decks). This goes into the top cell next, checked on every long
-  run before the pending rows are taken out.
+  run's decks), and sample 2 stopped earlier, at 5.01 us instead of 5.79.
+  So it helps but is no cure on its own. It goes into the top cell next,
+  checked on every long run before any pending row is taken out.
