@@ -4,8 +4,9 @@ PERIOD, RAMP, EDGE = 195.3125e-9, 1e-6, 0.5e-9
 VREFP, VREFM, VCM = 1.0571, 0.1429, 0.6
 
 # Each side runs from VREFM to VREFP, 4 D either side of zero, in steps of
-# 0.073 LSB. The lead is longer than start-up, so no threshold falls inside it.
-LEAD, STEPS = 24, 110
+# 0.073 LSB. The lead and the 14 steps to the first threshold, at -3 D, take
+# 22 cycles, which is longer than start-up.
+LEAD, STEPS = 8, 110
 
 
 def level(sign, step):

@@ -1,6 +1,5 @@
 * Wursa input-referred in-band noise, an estimate from .noise per phase
 .include ../circuits/integrator1.spice
-.include ../circuits/reset.spice
 .include cmfb_follower.inc
 
 .param period=195.3125n
@@ -53,7 +52,7 @@ rlow low_src low 50
 * FIRST INTEGRATOR
 xint inp inn xp xn v1p v1n refp refm cm ibias
 + pos pos pos pos low low low low low low low low neg neg neg low
-+ ph1 ph1b ph1e ph2 ph2d 0 vdd 0 integrator1
++ ph1 ph1b ph1e ph2 ph2d 0 0 vdd 0 integrator1
 xload_xp xp cm cap_cmim w=17u l=17u          $ summing X capacitor
 xload_xn xn cm cap_cmim w=17u l=17u
 cwire_v1p v1p 0 60f                          $ Cs2, two summing Cs and wiring, seen as one load

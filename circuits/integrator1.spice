@@ -1,6 +1,6 @@
 .subckt integrator1 VINP VINN XP XN V1P V1N VREFP VREFM VCM IBIAS
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
-+ PH1 PH1B PH1E PH2 PH2D TM_RST VDD VSS
++ PH1 PH1B PH1E PH2 PH2D RST1 RST2 VDD VSS
 * SAMPLERS AND DAC
 xsp VINP BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPP7 BPP8 XP PH1 PH1B VDD VSS sampler
 xsn VINN BPN1 BPN2 BPN3 BPN4 BPN5 BPN6 BPN7 BPN8 XN PH1 PH1B VDD VSS sampler
@@ -18,5 +18,8 @@ cwirep SUMP VSS 10f                         $ wire load estimate
 cwiren SUMN VSS 10f
 
 * TEST-MODE RESET
-xrst SUMP V1P SUMN V1N TM_RST PH1 PH2 VCM VDD VSS wursa_reset
+xrst1p SUMP RST1 V1P VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ about 1 kohm at VGS = VDD, 1.3 ns into Cint1 at wcs
+xrst2p SUMP RST2 V1P VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrst1n SUMN RST1 V1N VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrst2n SUMN RST2 V1N VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends integrator1

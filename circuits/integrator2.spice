@@ -1,4 +1,4 @@
-.subckt integrator2 V1P V1N V2P V2N VCM IBIAS PH1 PH2 TM_RST VDD VSS
+.subckt integrator2 V1P V1N V2P V2N VCM IBIAS PH1 PH2 RST1 RST2 VDD VSS
 * SWITCH GATES
 * Every switch here passes a level near VCM, where a transmission gate is
 * nearly off at ss_cold, so each is an NMOS with its gate boosted to VCM + VDD.
@@ -29,5 +29,8 @@ cwirep SUMP VSS 5f                           $ wire load estimate
 cwiren SUMN VSS 5f
 
 * TEST-MODE RESET
-xrst SUMP V2P SUMN V2N TM_RST PH1 PH2 VCM VDD VSS wursa_reset
+xrst1p SUMP RST1 V2P VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ as integrator1, 0.3 ns into Cint2
+xrst2p SUMP RST2 V2P VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrst1n SUMN RST1 V2N VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xrst2n SUMN RST2 V2N VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends integrator2

@@ -15,11 +15,14 @@ xpm1 IBIAS1 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to ota1
 xpm2 IBIAS2 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to ota2
 xpm3 IBIAS3 PBIAS VDD VDD sg13_lv_pmos w=2u l=2u     $ half width, 5 uA to the core
 
+* TEST-MODE RESET
+xrst RST1 RST2 TM_RST PH1 PH2 VCM VDD VSS reset_drive
+
 * INTEGRATORS AND CORE
 xint1 VINP VINN XP XN V1P V1N VREFP VREFM VCM IBIAS1
 + POS0 POS1 POS2 POS3 POS4 POS5 POS6 POS7 NEG0 NEG1 NEG2 NEG3 NEG4 NEG5 NEG6 NEG7
-+ PH1 PH1B PH1E PH2 PH2D TM_RST VDD VSS integrator1
-xint2 V1P V1N V2P V2N VCM IBIAS2 PH1 PH2 TM_RST VDD VSS integrator2
++ PH1 PH1B PH1E PH2 PH2D RST1 RST2 VDD VSS integrator1
+xint2 V1P V1N V2P V2N VCM IBIAS2 PH1 PH2 RST1 RST2 VDD VSS integrator2
 xcore XP XN V1P V1N V2P V2N VREFP VREFM VCM IBIAS3 PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS core
 
 * AVERAGING LOGIC

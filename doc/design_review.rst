@@ -145,8 +145,9 @@ started from and the run that now covers it.
        counted as an error, and the ramp began inside start-up.
      - serious
      - The ramp runs from VREFM to VREFP a side (4 D either side) in 110 steps of
-       0.073 LSB after a lead of 24 cycles, and a missing transition makes the
-       worst error infinite.
+       0.073 LSB after a lead of 8 cycles, so the first threshold falls in cycle
+       22, after the 20 cycles that start-up may take. A missing transition
+       makes the worst error infinite.
      - ``testmode``; ``test_missing_threshold_makes_the_error_infinite``
    * - R15
      - Integrating-phase noise of 13.6 uV at tt and 17.7 uV at ff_hot, from the

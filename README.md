@@ -200,7 +200,7 @@ min for a modulator corner and 60 min for a test-mode sample.
 
 | folder | contents |
 |---|---|
-| `circuits/` | one block a file: `sampler`, `dac`, `ota1`, `ota2`, `core`, `clkgen`, the shared `boost` cell and the test-mode `reset`, the wrappers `integrator1`, `integrator2` and the top `wursa` |
+| `circuits/` | one block a file: `sampler`, `dac`, `ota1`, `ota2`, `core`, `clkgen`, the shared `boost` cell and the test-mode `reset_drive` (two boosted gates shared by both integrators), the wrappers `integrator1`, `integrator2` and the top `wursa` |
 | `layout/` | the core's gdstk script, its kit and netlist helpers, the MIM area check and the picture |
 | `rtl/`, `tb/` | the averaging logic, its testbench and the d_cosim wrapper |
 | `benches/` | the ngspice decks of the rows and their post scripts |

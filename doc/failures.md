@@ -270,10 +270,22 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   CI run stops in five runs: the modulator at ss_cold at 1.98 us, test
   mode at ss_cold at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at the
   same 12.3 us. They are listed in the pending list.
-- Lead: the logic's output bridges are ideal voltage sources on the DAC's
-  gate inputs. With 2 kohm in series with each output, about a small
-  standard cell's drive, the ss_cold modulator and test-mode samples 1 and
-  3 ran through their stopping points (cuts to 2.6 and 4.6 us of the CI
-  run's decks), and sample 2 stopped earlier, at 5.01 us instead of 5.79.
-  So it helps but is no cure on its own. It goes into the top cell next,
-  checked on every long run before any pending row is taken out.
+- The 2 kohm lead did not hold. After the test-mode reset gates were
+  shared between the integrators, the same resistors stopped every early
+  case (the ss_cold modulator at 0.712 us, test mode at 0.61 to 1.39 us),
+  while the decks without them ran four of five through. They are not in
+  the top cell.
+- Where the stops sit: during the supply ramp the clock is stopped, each
+  comparator's SR latch is held with both inputs high, and at ss_cold with
+  no mismatch all seven rest at their balanced point (about 0.45 V) until
+  they flip together at 0.711 us, with VDD at 0.77 V. In running cycles the
+  stops fall on a clock edge or on the strobe. Two decks that differ only
+  in where a constant-low bridge output is tied agreed within 40 uV up to
+  that flip, then chose different steps, and only one went on. So the
+  stops follow rounding at a fast event, not one device.
+- Also tried on the early cases: every rppd replaced by a linear resistor
+  (a diagnostic, not a design) let the modulator and sample 3 through and
+  stopped sample 1 at 1.107 us. Raising d_cosim's output delay from its
+  default 1 ns to 2.5 ns, longer than the 2 ns step so that it never cuts
+  back an accepted step to post an output, left the ramp stop where it
+  was. With `reltol=1e-3` the tt modulator stopped at 1.30 us.
