@@ -52,8 +52,8 @@ cd2 d2 0 20f
 .options klu
 
 .control
-* Raise the analog trtol that d_cosim lowers to 1 back to its default.
-set xtrtol=7
+* Raise the analog trtol that d_cosim lowers to 1. At 7 most long runs stop with "timestep too small".
+set xtrtol=5
 save d0 d1 d2 vdd xdut.v1p xdut.v1n xdut.v2p xdut.v2n cm ibias vsupply#branch vrefp#branch vrefm#branch vcm#branch
 run
 wrdata modulator.txt v(d0) v(d1) v(d2) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(cm) v(vdd)

@@ -45,8 +45,8 @@ cd2 d2 0 20f
 .options klu
 
 .control
-* Raise the analog trtol that d_cosim lowers to 1 back to its default.
-set xtrtol=7
+* Raise the analog trtol that d_cosim lowers to 1. At 7 most long runs stop with "timestep too small".
+set xtrtol=5
 save inp inn vdd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
 run
 wrdata testmode.txt v(inp) v(inn) v(vdd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7)

@@ -289,3 +289,8 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   default 1 ns to 2.5 ns, longer than the 2 ns step so that it never cuts
   back an accepted step to post an output, left the ramp stop where it
   was. With `reltol=1e-3` the tt modulator stopped at 1.30 us.
+- A whole run with `xtrtol=7`, which the plan asks for, stopped nine of
+  the twelve long runs, the tt and ff_hot modulators among them, where
+  `xtrtol=5` had stopped five. Cuts at `xtrtol=3`, at a 1 ns step cap and
+  with `itl4=100` moved the early stops but cured none. The long decks keep
+  `xtrtol=5`.
