@@ -166,15 +166,14 @@ def capacitor(row, top, bottom, w, l, y=2.4):
     # top plate tab and its Metal5 island
     # The PCell insets its top plate by 0.53 um where the Vmim grid is centred.
     # A plate narrower than TM1.a's 1.64 um is covered whole by the tab instead.
-    xt = x0 + w - 1.4
     yv = y - 1.25
     plate = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == TOPMETAL1]
     (left, _), (right, top_edge) = plate[0]
     if right - left < 1.64 + 0.2:
-        xt = x0 + max(left + 0.82, (left + right) / 2)
-        row.shape(TOPMETAL1, xt - 0.82, yv - 0.63, xt + 0.82, y + max(top_edge, 1.2))
+        xt, tab_top = x0 + max(left + 0.82, (left + right) / 2), y + max(top_edge, 1.2)
     else:
-        row.shape(TOPMETAL1, xt - 0.82, yv - 0.63, xt + 0.82, y + 1.2)
+        xt, tab_top = x0 + w - 1.4, y + 1.2
+    row.shape(TOPMETAL1, xt - 0.82, yv - 0.63, xt + 0.82, tab_top)
     row.shape(TOPVIA1, xt - 0.21, yv - 0.21, xt + 0.21, yv + 0.21)
     row.shape(METAL5, xt - 0.31, y - 2.2, xt + 0.31, y - 0.94)
     stack(row, xt, y - 1.95)
