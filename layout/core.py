@@ -18,6 +18,8 @@ PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
 QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
+GUARDED = {"g1", "g2", "ph1b", "ph2b", "XP", "XN"}  # boosted gates, inverted phases, X plates: a free track each side
+SPACED = {"op", "on", "s1a", "s1b", "s2a", "s2b", "cp", "cn"}  # preamplifier outputs and sources, Cc plates: 1 um clear
 GAP = 0.8            # Activ to the next device's gate pad
 CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
 
@@ -36,6 +38,14 @@ STDCELL_ORDER = {
 }
 
 
+def guarded(net):
+    return net in QUIET or net in GUARDED
+
+
+def spaced(net):
+    return guarded(net) or net.split("/")[-1] in SPACED
+
+
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
 
@@ -51,9 +61,10 @@ class Row:
     one row must stand at least 0.5 um apart in x.
     """
 
-    def __init__(self, name, height):
+    def __init__(self, name, height, into=None):
         self.name = name
         self.height = height
+        self.into = into     # a row drawn upside down routes its capacitors in this row's channel
         self.items = []      # (cell, x, y, rotation)
         self.shapes = []     # (layer, x0, y0, x1, y1) in row coordinates
         self.pins = []       # (net, x, y, layer)
@@ -152,32 +163,48 @@ def resistor(row, device, segments=1, dummy_net=None):
 
 
 def capacitor(row, top, bottom, w, l, y=2.4):
-    """A cap_cmim with both plates brought down to Metal3 below it."""
+    """A cap_cmim with both plates brought to Metal3 below it, or above it in an upside-down row."""
     cell = kit.pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
     x0 = row.x + 0.6
+    if row.into:
+        y = 0.4
     row.items.append((cell, x0, y, 0))
 
+    # An upside-down row also swaps its tabs left for right, so that its pins
+    # stand clear of the row whose channel it shares.
+    def at(v):
+        return 2 * y + l - v if row.into else v
+
+    def across(v):
+        return 2 * x0 + w - v if row.into else v
+
+    def pin(net, x):
+        if row.into:
+            row.into.pin(net, x, (row, at(y - 1.95)), 3)
+        else:
+            row.pin(net, x, y - 1.95, 3)
+
     # bottom plate tab
-    xb = x0 - 0.35
-    row.shape(METAL5, x0 - 0.6, y - 2.2, x0 - 0.1, y - 0.6)
-    stack(row, xb, y - 1.95)
-    row.pin(bottom, xb, y - 1.95, 3)
+    xb = across(x0 - 0.35)
+    row.shape(METAL5, across(x0 - 0.6), at(y - 2.2), across(x0 - 0.1), at(y - 0.6))
+    stack(row, xb, at(y - 1.95))
+    pin(bottom, xb)
 
     # top plate tab and its Metal5 island
     # The PCell insets its top plate by 0.53 um where the Vmim grid is centred.
     # A plate narrower than TM1.a's 1.64 um is covered whole by the tab instead.
-    yv = y - 1.25
+    yv = at(y - 1.25)
     plate = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == TOPMETAL1]
     (left, _), (right, top_edge) = plate[0]
     if right - left < 1.64 + 0.2:
-        xt, tab_top = x0 + max(left + 0.82, (left + right) / 2), y + max(top_edge, 1.2)
+        xt, tab_top = across(x0 + max(left + 0.82, (left + right) / 2)), y + max(top_edge, 1.2)
     else:
-        xt, tab_top = x0 + w - 1.4, y + 1.2
-    row.shape(TOPMETAL1, xt - 0.82, yv - 0.63, xt + 0.82, tab_top)
+        xt, tab_top = across(x0 + w - 1.4), y + 1.2
+    row.shape(TOPMETAL1, xt - 0.82, at(y - 1.88), xt + 0.82, at(tab_top))
     row.shape(TOPVIA1, xt - 0.21, yv - 0.21, xt + 0.21, yv + 0.21)
-    row.shape(METAL5, xt - 0.31, y - 2.2, xt + 0.31, y - 0.94)
-    stack(row, xt, y - 1.95)
-    row.pin(top, xt, y - 1.95, 3)
+    row.shape(METAL5, xt - 0.31, at(y - 2.2), xt + 0.31, at(y - 0.94))
+    stack(row, xt, at(y - 1.95))
+    pin(top, xt)
     row.x = x0 + w + CAP_GAP
     return x0
 
@@ -256,8 +283,8 @@ def resistor_line(row, group, height):
 
 
 def comparator(rows, devices, name, library):
-    """One comparator: preamplifier, StrongARM latch and SR latch on five rows."""
-    tails, preamp, loads, wells, latch = rows
+    """One comparator: preamplifier, StrongARM latch and SR latch on six rows."""
+    tails, preamp, loads, wells, latch_wells, latch = rows
     group = members(devices, name)
     latch_names = {"xmt", "xmi1", "xmi2", "xmn1", "xmn2"}
     nmos = [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] not in latch_names]
@@ -265,7 +292,9 @@ def comparator(rows, devices, name, library):
     nmos_line(preamp, [device for device in nmos if device.value("l") < 2], preamp.height)
     resistor_line(loads, of_kind(group, "rppd"), loads.height - 1.0)
     nmos_line(latch, [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] in latch_names], latch.height)
-    pmos_groups(wells, of_kind(group, "pmos"), wells.height)
+    pmos = of_kind(group, "pmos")
+    pmos_groups(wells, pmos[:3], wells.height)
+    pmos_groups(latch_wells, pmos[3:], latch_wells.height)
     stdcell_group(latch, library, [device for device in group if device.model.startswith("sg13g2_")])
 
 
@@ -320,10 +349,25 @@ def local_risers(rows, prefix, nets=()):
                 seen.setdefault(net, set()).add(row.name)
     crossing = sorted(net for net, names in seen.items() if len(names) > 1)
     aligned(rows)
-    for index, net in enumerate(crossing):
-        RISERS[net] = rows[0].x + 0.5 + PITCH * index
+    x = rows[0].x + 0.5
+    for net in crossing:
+        x += 2 * PITCH if spaced(net) else 0
+        RISERS[net] = x
+        x += 3 * PITCH if spaced(net) else PITCH
     for row in rows:
-        row.skip(PITCH * len(crossing) + 1.0)
+        row.x = x + 0.5
+
+
+def quiet_risers(rows):
+    """The summing nodes' own riser column, in the middle of the branches."""
+    aligned(rows)
+    x = rows[0].x + 0.5
+    for net in sorted(QUIET):
+        x += 2 * PITCH
+        RISERS[net] = x
+        x += 3 * PITCH
+    for row in rows:
+        row.x = x + 0.5
 
 
 def aligned(rows):
@@ -336,14 +380,24 @@ def draw(devices, library, ports):
     top_level = [device for name, device in devices.items() if "/" not in name]
     instances = sorted({name.split("/")[0] for name in devices if "/" in name})
 
-    # DECOUPLING
     decap = Row("decap", 30.0)
+    ladder = Row("ladder", 5.0)
+
+    # BOOST
+    # Each boost cell has its capacitor in the decoupling row and its switches
+    # beside the ladder. The boosted gates rise at the left edge.
+    for name in instances:
+        if name.startswith("xboost"):
+            aligned([decap, ladder])
+            boost([decap, ladder, ladder, ladder], devices, name, library)
+            local_risers([decap, ladder], name)
+
+    # DECOUPLING
     for device in top_level:
         if device.name.startswith("xdt"):
             unit_cap(decap, device, device.value("w"), device.value("l"))
 
     # LADDER
-    ladder = Row("ladder", 5.0)
     units = sorted((device for device in top_level if device.name.startswith("xl")), key=lambda device: int(device.name[2:]))
     tap(ladder, "VSS")
     for index in range(2):
@@ -368,10 +422,11 @@ def draw(devices, library, ports):
     # SUMMING BRANCHES AND THEIR SWITCHES
     # Each branch has its switches right below its capacitors and a riser
     # column of its own, so its plates' nets never reach the left edge.
-    # Switches on the summing nodes stay in the capacitor rows, so wp and wn
-    # keep out of the switch rows.
+    # The lower capacitor row is drawn upside down, so both rows and the
+    # switches on the summing nodes share one channel and wp and wn run once.
     branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
-    branch_rows = [Row(f"branch{n}", 11.0) for n in range(2)]
+    branch_rows = [Row("branch0", 11.5), Row("branch1", 11.0)]
+    branch_rows[0].into = branch_rows[1]
     switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
     block = [switch_n, switch_p, *branch_rows]
     others = [name for name in instances if name not in branches and not name.startswith(("xq", "xboost"))]
@@ -380,7 +435,9 @@ def draw(devices, library, ports):
     cs = branch_unit(devices[f"{branches[0]}/xcsp"], 4)
     for row in branch_rows:
         dummy_cap(row, cs, cs)
-    for name in branches:
+    for index, name in enumerate(branches):
+        if index == len(branches) // 2:
+            quiet_risers(block)
         aligned(block)
         plates = set(devices[f"{name}/xcsp"].nets[1:2] + devices[f"{name}/xcsn"].nets[1:2])
         group = members(devices, name) + [device for device in loose if plates & set(device.nets)]
@@ -389,42 +446,38 @@ def draw(devices, library, ports):
         mos_group = [device for device in group if "sg13_lv" in device.model]
         summing = [device for device in mos_group if QUIET & set(device.nets)]
         switches(switch_n, switch_p, [device for device in mos_group if device not in summing])
-        switches(branch_rows[0], branch_rows[1], summing)
+        switches(branch_rows[1], branch_rows[1], summing)
         local_risers(block, name, plates - set(ports))
     aligned(block)
     for row in branch_rows:
         dummy_cap(row, cs, cs)
+    branch_rows[1].skip(2.0)  # narrow plates: the two Cp tabs would stand 0.38 um apart
     for row, device in zip(branch_rows, summing_caps):
         unit_cap(row, device, device.value("w"), device.value("l"))
 
     # OTHER SWITCHES
     summing = [device for device in loose if QUIET & set(device.nets)]
-    switches(branch_rows[0], branch_rows[1], summing)
+    switches(branch_rows[1], branch_rows[1], summing)
     switches(switch_n, switch_p, [device for device in loose if device not in summing])
     pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
     switch_n.skip(1.0)
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
 
-    # BOOST
-    # The boosted gates rise beside the last branch, next to their boost cells.
-    gates = {device.nets[0] for name in instances if name.startswith("xboost") for device in members(devices, name)
-             if device.name.endswith("/xgate_cascode")}
-    local_risers(block, "", gates)
-    for name in instances:
-        if name.startswith("xboost"):
-            aligned([ladder, switch_n, switch_p])
-            boost([ladder, switch_n, switch_p, switch_p], devices, name, library)
-            local_risers([ladder, switch_n, switch_p], name)
+    # INVERTED PHASES
+    local_risers(block, "", {"ph1b", "ph2b"})
 
     # COMPARATORS
-    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 41.0), Row("wells", 10.0), Row("latch", 5.0)]
+    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 41.0), Row("wells", 10.0), Row("latch_wells", 3.0),
+              Row("latch", 5.0)]
     for name in instances:
         if name.startswith("xq"):
             aligned(rows_q)
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    rows = [decap, ladder, *block, rows_q[1], rows_q[0], *rows_q[2:]]
+    # The loads go on top, so the preamplifier outputs rise past the short rows only.
+    tails, preamp, loads, *latch_rows = rows_q
+    rows = [decap, ladder, *block, preamp, tails, *latch_rows, loads]
     return [row for row in rows if row.items]
 
 
@@ -441,9 +494,9 @@ def assemble(rows, ports, top_name="core"):
     left_side = [net for net in shared if net not in RISERS]
     riser_x, x = {}, -1.0
     for net in left_side:
-        x -= 2 * PITCH if net in QUIET else 0
+        x -= 2 * PITCH if guarded(net) else 0
         riser_x[net] = x
-        x -= 3 * PITCH if net in QUIET else PITCH
+        x -= 3 * PITCH if guarded(net) else PITCH
     riser_x.update({net: x for net, x in RISERS.items() if net in shared})
 
     y = 0.0
@@ -455,6 +508,7 @@ def assemble(rows, ports, top_name="core"):
         for net, x, _, _ in row.pins:
             spans[net].append(x)
         order = [net for net in left_side if net in spans]
+        order += sorted(net for net in spans if net in RISERS and guarded(net))
         for net in spans:
             if net in RISERS and net in shared:
                 spans[net].append(RISERS[net])
@@ -463,6 +517,16 @@ def assemble(rows, ports, top_name="core"):
         lane_of = {}
         for net in local:
             low = min(spans[net])
+            if spaced(net):
+                # a free lane on either side
+                index = 1
+                while any(lanes[index + step] + PITCH * 1.2 > low for step in (-1, 0, 1) if index + step < len(lanes)):
+                    index += 1
+                lanes += [-1e9] * max(0, index + 2 - len(lanes))
+                for step in (-1, 0, 1):
+                    lanes[index + step] = max(spans[net])
+                lane_of[net] = index
+                continue
             for index, end in enumerate(lanes):
                 if end + PITCH * 1.2 <= low:
                     lanes[index] = max(spans[net])
@@ -473,9 +537,9 @@ def assemble(rows, ports, top_name="core"):
                 lane_of[net] = len(lanes) - 1
         track, index = {}, 0
         for net in order:
-            index += 4 if net in QUIET else 0
+            index += 4 if net in QUIET else 2 if guarded(net) else 0
             track[net] = y + 0.5 + PITCH * index
-            index += 5 if net in QUIET else 1
+            index += 5 if net in QUIET else 3 if guarded(net) else 1
         for net, lane in lane_of.items():
             track[net] = y + 0.5 + PITCH * (index + lane)
         channel = (index + len(lanes)) * PITCH + 1.0
@@ -491,7 +555,8 @@ def assemble(rows, ports, top_name="core"):
         xs = sorted(x for _, x, _, _ in row.pins)
         problems += [f"{row.name}: pins at x {a:.3f} and {b:.3f}" for a, b in zip(xs, xs[1:]) if b - a < 0.455]
         for net, x, py, layer in row.pins:
-            ty, pin_y = track[net], base + py
+            ty = track[net]
+            pin_y = py[0].base + py[1] if isinstance(py, tuple) else base + py
             if layer == 1:
                 square(top, METAL1, x, pin_y, PAD_M1)
             if layer <= 1:
@@ -500,7 +565,7 @@ def assemble(rows, ports, top_name="core"):
             if layer <= 2:
                 square(top, VIA2, x, pin_y, CUT)
                 square(top, METAL3, x, pin_y, PAD)
-            box(top, METAL3, x - WIRE / 2, ty - 0.145, x + WIRE / 2, pin_y)
+            box(top, METAL3, x - WIRE / 2, ty - 0.145 if pin_y > ty else ty + 0.145, x + WIRE / 2, pin_y)
             square(top, VIA3 if net in QUIET else VIA2, x, ty, CUT)
 
         # tracks
