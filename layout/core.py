@@ -18,7 +18,8 @@ PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
 QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
-GUARDED = {"g1", "g2", "ph1b", "ph2b", "XP", "XN"}  # boosted gates, inverted phases, X plates: a free track each side
+GUARDED = {"g1", "g2", "ph1b", "ph2b", "XP", "XN", "ph2_late"}  # boosted gates, phases, X plates: a free track each side
+DELAY = "ph2_rc"      # RC node of the preamplifier release
 SPACED = {"op", "on", "s1a", "s1b", "s2a", "s2b", "cp", "cn"}  # preamplifier outputs and sources, Cc plates: 1 um clear
 GAP = 0.8            # Activ to the next device's gate pad
 CAP_GAP = 2.0        # TopMetal1 1.64 apart, plus the plates' own 0.04
@@ -409,13 +410,19 @@ def draw(devices, library, ports):
     tap(ladder, "VSS")
 
     # BIAS AND SUMMING CAPACITORS
+    # The delay of the preamplifier release stays in one row, so its RC node
+    # carries no riser.
+    delay = [device for device in top_level if DELAY in device.nets]
     summing_caps = [device for device in of_kind(top_level, "cap_cmim") if device.name.startswith("xcp")]
     for device in of_kind(top_level, "cap_cmim"):
-        if not device.name.startswith("xdt") and device not in summing_caps:
+        if not device.name.startswith("xdt") and device not in summing_caps + delay:
             unit_cap(decap, device, device.value("w"), device.value("l"))
     ladder.height = 21.0
     ladder.skip(1.0)
     resistor_line(ladder, [device for device in of_kind(top_level, "rppd") if not device.name.startswith("xl")], 20.0)
+    for device in of_kind(delay, "cap_cmim"):
+        unit_cap(ladder, device, device.value("w"), device.value("l"))
+    stdcell_group(ladder, library, [device for device in delay if device.model.startswith("sg13g2_")])
     bias_mos = [device for device in top_level if device.name.startswith(("xmb", "xpb"))]
     nmos_line(ladder, of_kind(bias_mos, "nmos"))
 
@@ -461,7 +468,7 @@ def draw(devices, library, ports):
     switches(switch_n, switch_p, [device for device in loose if device not in summing])
     pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
     switch_n.skip(1.0)
-    stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_")])
+    stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_") and device not in delay])
 
     # INVERTED PHASES
     local_risers(block, "", {"ph1b", "ph2b"})
