@@ -26,7 +26,10 @@ xrlb VDD op VSS rppd w=0.5u l=228u b=0
 * OUTPUT RESET
 * The outputs are shorted while PH2 is low and released as W' settles, so each
 * decision starts from zero and the PH1 levels of up to 0.8 V leave no memory.
-xmz op PH2 on VDD sg13_lv_pmos w=2u l=0.13u ng=1       $ about 1 kohm at VSG 0.8 V (pmos_vds0.2, L 0.13)
+* The core drives PH2 late by about 1.2 ns (see PREAMPLIFIER RELEASE).
+xmz op PH2 on VDD sg13_lv_pmos w=8u l=0.13u ng=2       $ the outer preamplifiers leave PH1 within 50 mV at tt, not 130 mV as with 2 um
+cwop op VSS 21f                                        $ wire estimate, outputs through five rows
+cwon on VSS 24f                                        $ wire estimate, as cwop
 
 * STRONGARM LATCH
 xmt x PQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2       $ tail at minimum L (nmos_vds0.2, L 0.13, delay 4 ps)
@@ -60,10 +63,14 @@ xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
 .subckt core_branch BP BN WP WN VCM G1 G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=6.29u l=6.29u                   $ Cc 60.4 fF, 4Cc = 1.05 Cp with the comparators clocked
-xccn cn BN cap_cmim w=6.29u l=6.29u
-cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
-cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
+xccp cp BP cap_cmim w=8.11u l=8.11u                   $ Cc 100 fF, 4Cc close to the extracted Cp with the comparators clocked
+xccn cn BN cap_cmim w=8.11u l=8.11u
+cbsp BP VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
+cbsn BN VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
+cbpn BP BN 31f                   $ bottom-plate estimate, the two plates' tracks side by side
+cwcp cp VSS 8f                   $ wire estimate, Cc plate to its switches
+cwcn cn VSS 9f                   $ wire estimate, Cc plate to its switches
+cwcc cp cn 5f                    $ wire estimate, the two Cc plates
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ 750 ohm at 3 kohm um, tau 0.35 ns on Cs
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -80,10 +87,16 @@ xcn2 cn G2 WP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 .subckt core_branch_x BP BN WP WN VCM G2 PH1 PH1B PH2 PH2B VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=6.29u l=6.29u                   $ Cc 60.4 fF, as in core_branch
-xccn cn BN cap_cmim w=6.29u l=6.29u
-cbsp BP VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
-cbsn BN VSS 14.2f                $ bottom-plate estimate, 3% of Cs + Cc
+* Cc is 6 fF below core_branch's because the transmission gates put about
+* 6 fF more wiring on each Cc plate, which adds to this branch's gain alone.
+xccp cp BP cap_cmim w=7.86u l=7.86u                   $ Cc 94 fF
+xccn cn BN cap_cmim w=7.86u l=7.86u
+cbsp BP VSS 44f                  $ bottom-plate estimate, plate and port wiring as extracted
+cbsn BN VSS 58f                  $ bottom-plate estimate, plate and port wiring as extracted
+cbpn BP BN 19f                   $ bottom-plate estimate, the two port risers
+cwcp cp VSS 14f                  $ wire estimate, Cc plate to its transmission gates
+cwcn cn VSS 15f                  $ wire estimate, Cc plate to its transmission gates
+cwcc cp cn 8f                    $ wire estimate, the two Cc plates
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ as in core_branch
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -93,13 +106,40 @@ xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=1u wp=2u
 xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=1u wp=2u
 .ends core_branch_x
 
+* GATE BOOST
+* The shared boost cell with twice its capacitor and drive. The drawn core
+* puts about 110 fF of wiring on each boosted gate besides the 50 fF of
+* switches that the shared cell is sized for.
+.subckt core_boost GATE PHASE VCM VDD VSS
+
+xphase_n phase_n PHASE VDD VSS sg13g2_inv_1
+
+* BOOST CAPACITOR
+xboost boost_top boost_bottom cap_cmim w=26u l=26u   $ 1018 fF, the gate within 15% of VCM + VDD against 160 fF at wcs
+cboost_bottom boost_bottom VSS 45f                     $ bottom-plate estimate, plate and wiring as extracted
+
+* RECHARGE
+xcharge boost_top GATE VDD boost_top sg13_lv_pmos w=2u l=0.13u ng=1   $ twice the shared cell's, for twice the capacitor
+xbottom_reset boost_bottom phase_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ as xcharge
+xgate_cascode GATE VDD gate_low VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ twice the shared cell's, for the wired gate
+xgate_reset gate_low phase_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2   $ as xgate_cascode
+
+* BOOST
+xtop_switch GATE boost_gate boost_top boost_top sg13_lv_pmos w=4u l=0.13u ng=2   $ twice the shared cell's
+xtop_off boost_gate PHASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   $ twice the shared cell's, for the wider xtop_switch
+xtop_start boost_gate PHASE boost_bottom VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ as xtop_off
+xtop_hold boost_gate GATE boost_bottom VSS sg13_lv_nmos w=1u l=0.13u ng=1   $ as xtop_off
+xinput VCM GATE boost_bottom VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ lifts twice the capacitor to VCM
+
+.ends core_boost
+
 .subckt core XP XN V1P V1N V2P V2N VREFP VREFM VCM IBIAS PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS
 
 * PHASES
 xi1 ph1b PH1 VDD VSS sg13g2_inv_1
 xi2 ph2b PH2 VDD VSS sg13g2_inv_1
-xboost1 g1 PH1 VCM VDD VSS boost                        $ 25 um of switch gates
-xboost2 g2 PH2 VCM VDD VSS boost                        $ 41 um of switch gates
+xboost1 g1 PH1 VCM VDD VSS core_boost                   $ 25 um of switch gates and their wiring
+xboost2 g2 PH2 VCM VDD VSS core_boost                   $ 41 um of switch gates and their wiring
 
 * SUMMING NETWORK
 xbx XP XN wp wn VCM g2 PH1 ph1b PH2 ph2b VDD VSS core_branch_x
@@ -120,8 +160,11 @@ xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
 xcpp wp VSS cap_cmim w=2.2u l=2.2u                    $ 7.6 fF, trims 4Cc - Cp to about +0.05 Cp
 xcpn wn VSS cap_cmim w=2.2u l=2.2u
-cwp wp VSS 5f                                          $ wire estimate, seven preamp taps
-cwn wn VSS 5f                                          $ wire estimate, seven preamp taps
+cwp wp VSS 70f                                         $ wire estimate, Cs plates, branch channel and seven preamp taps
+cwn wn VSS 68f                                         $ wire estimate, as cwp
+cww wp wn 15f                                          $ wire estimate, the two summing tracks
+cwg1 g1 VSS 97f                                        $ wire estimate, boosted gate across the four branches
+cwg2 g2 VSS 99f                                        $ wire estimate, as cwg1
 
 * REFERENCE LADDER
 * 32 units of about 950 ohm, 30 uA from VREFP to VREFM, taps at mid +/- j Vr/32.
@@ -177,13 +220,21 @@ xpb pb pb VDD VDD sg13_lv_pmos w=4u l=2u ng=1           $ 5 uA, gm/ID 7 (pmos_vd
 xdnb IBIAS VSS cap_cmim w=10u l=10u
 xdpb pb VDD cap_cmim w=10u l=10u
 
+* PREAMPLIFIER RELEASE
+* The drawn summing nodes settle about 2 ns after PH2 at tt. Released with PH2,
+* the outer preamplifiers first swing toward their taps alone and are still
+* recovering at PQ, so their output reset follows PH2 through an RC instead.
+xrd PH2 ph2_rc VSS rppd w=0.5u l=67u b=0               $ 35 kohm
+xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, 1.2 ns to the buffer's threshold with xrd at tt
+xbd ph2_late ph2_rc VDD VSS sg13g2_buf_1               $ seven 8 um reset gates
+
 * COMPARATORS
 * T1 to T7 are j = -3 to 3, and each compares W' with tap(j) - tap(-j).
-xq1 wp wn tn3 tp3 PH2 PQ T1 IBIAS pb VDD VSS core_comparator
-xq2 wp wn tn2 tp2 PH2 PQ T2 IBIAS pb VDD VSS core_comparator
-xq3 wp wn tn1 tp1 PH2 PQ T3 IBIAS pb VDD VSS core_comparator
-xq4 wp wn tm tm PH2 PQ T4 IBIAS pb VDD VSS core_comparator
-xq5 wp wn tp1 tn1 PH2 PQ T5 IBIAS pb VDD VSS core_comparator
-xq6 wp wn tp2 tn2 PH2 PQ T6 IBIAS pb VDD VSS core_comparator
-xq7 wp wn tp3 tn3 PH2 PQ T7 IBIAS pb VDD VSS core_comparator
+xq1 wp wn tn3 tp3 ph2_late PQ T1 IBIAS pb VDD VSS core_comparator
+xq2 wp wn tn2 tp2 ph2_late PQ T2 IBIAS pb VDD VSS core_comparator
+xq3 wp wn tn1 tp1 ph2_late PQ T3 IBIAS pb VDD VSS core_comparator
+xq4 wp wn tm tm ph2_late PQ T4 IBIAS pb VDD VSS core_comparator
+xq5 wp wn tp1 tn1 ph2_late PQ T5 IBIAS pb VDD VSS core_comparator
+xq6 wp wn tp2 tn2 ph2_late PQ T6 IBIAS pb VDD VSS core_comparator
+xq7 wp wn tp3 tn3 ph2_late PQ T7 IBIAS pb VDD VSS core_comparator
 .ends core
