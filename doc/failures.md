@@ -249,6 +249,85 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   segments w + 0.9 um apart, 0.31 um pads, risers of at least 1 um and a
   tie every 14 um, and an even number of resistor segments.
 
+## Wiring of the drawn summing network
+
+- Seen: the first extracted core read 29.4, 96.3 and 12.3% gain error at
+  tt, ss_cold and ff_hot, with 14 codes wrong at each (`summing`, extracted).
+- Cause: every shared net rose at the left edge and ran the whole width of
+  its rows. The summing nodes carried 130 and 143 fF of wiring against the
+  5 fF estimated, and the boosted gates 105 and 160 fF against the 50 fF
+  that the boost cell is sized for. g2 also ran beside ph2b across the
+  switch row (42 fF), which pulled it down as PH2 rose.
+- Fix: the lower capacitor row is drawn upside down, so both rows share one
+  channel, and the summing nodes rise in the middle of the branches. The
+  boosted gates, inverted phases and X plates keep a free track on either
+  side. The core has its own boost cell with twice the capacitor, Cc is
+  100 fF, and the schematic carries the extracted wiring as its estimates.
+
+## Cc plate coupling unbalanced the branches
+
+- Seen: the extracted gains of the case pairs spread over 3.1%, against
+  0.8% on the schematic.
+- Cause: the two Cc plates of a branch rose and ran side by side, 25 fF
+  apart (39 fF in the X branch). That coupling adds to its own branch's
+  gain, and most in the X branch.
+- Fix: a free track beside each Cc plate (5 and 8 fF are left), and the X
+  branch's Cc 6 fF below the others. The spread fell to about 0.7%.
+
+## Outer comparators decided before their preamplifiers recovered
+
+- Seen: with the gain within 1%, the extracted core still decided 2 to 7
+  cases wrong, all at the j = +-2 and +-3 comparators and 25 to 33 mV beyond
+  their thresholds.
+- Cause: the preamplifier outputs were released with PH2, while the drawn
+  summing nodes settle for another 1 to 2 ns. An outer preamplifier first
+  swung toward its tap difference alone (0.15 V at tt) and, with about
+  22 fF of output wiring, was still recovering at PQ. The 2 um reset also
+  left up to 130 mV from PH1.
+- Fix: an 8 um reset, released through a 35 kohm and 50 fF delay and a
+  buffer about 1.2 ns after PH2. tt and ff_hot then decide every case.
+
+## Extracted operating point at ss_cold (open)
+
+- Seen: every extracted `summing` run at ss_cold stops before its first
+  time step ("Transient op failed, timestep too small"), while the
+  schematic finds its operating point by gmin stepping.
+- Cause: in the operating point the boosted gate of the phase that is on
+  has no DC path, so it floats with its boost capacitor and the Cc plates
+  behind its switches. The extracted netlist leaves gmin stepping, source
+  stepping and the transient start without a solution. The first drawn core
+  got through on the transient start alone.
+- Fix: not made yet. In side runs of the extracted deck, 10 Gohm from every
+  node to ground (`rshunt=1e10`) finds the operating point. It moves a
+  summing node by less than 0.1 mV before PQ, and the bench is the place
+  for it.
+
+## Comparators of the extracted core at ss_cold (open)
+
+- Seen: with that shunt the extracted core at ss_cold reads 4.5% gain error
+  with 15 of 16 codes wrong, while tt and ff_hot decide every case.
+- Cause: at ss_cold the preamplifier outputs sit too low for the PMOS reset
+  to conduct, so an outer preamplifier enters PH2 about 0.31 V toward its
+  tap difference and has recovered only part of it at PQ. The X branch also
+  reads about 4% low, because its 1 and 2 um transmission gates no longer
+  settle the 94 fF Cc.
+- Tried: an NMOS reset on an inverted copy of the delayed phase beside the
+  PMOS left 15 codes wrong at ss_cold and made 5 wrong at ff_hot. X-branch
+  gates of 2 and 4 um brought ss_cold to 1.8% but moved tt to 1.8%.
+- Fix: not made yet.
+
+## Schematic and extraction disagree on the summing gain (open)
+
+- Seen: with the extracted wiring as its estimates, the schematic reads
+  4.7, 4.7 and 3.2% gain error at tt, ss_cold and ff_hot, all high, and
+  decides every case, while the extracted core reads 0.94% at tt and 0.72%
+  at ff_hot.
+- Cause: not found. The estimates hold the whole extracted wiring of the
+  summing nodes, and estimates on the preamplifier sources moved nothing.
+  About 90 fF of load on each summing node is still missing from the
+  schematic.
+- Fix: not made yet. Cc is set for the extracted core.
+
 ## Whole-IP runs stop with "timestep too small"
 
 - Seen: in a whole `signoff run` of the merged blocks (schematic, clean
