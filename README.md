@@ -111,27 +111,33 @@ from 10 Hz to 20 kHz is added at gain 1.
 `make layout` draws `core` from `circuits/core.spice` with the kit's
 KLayout PCells, one at a time, in hand-placed rows: the four summing
 branches with Cs in four units and Cc in two per side, common-centroid over
-two rows with dummies, the seven preamplifiers in one row in the same
-orientation, the 32 unit rppd of the ladder with two dummies at each end,
-and the seven 1 pF tap capacitors in the row below it.
+two rows with dummies, the lower row drawn upside down so that both rows
+and the switches on the summing nodes share one channel; the seven
+preamplifiers in one row in the same orientation; the 32 unit rppd of the
+ladder with two dummies at each end; and the seven 1 pF tap capacitors in
+the row below it, beside the two boost capacitors. The summing nodes,
+boosted gates, Cc plates and preamplifier outputs keep a free track on
+either side of their own.
 
 ![drawn core](doc/core_layout.png)
 
 | figure | value | run |
 |---|---|---|
-| size | 378.9 by 282.6 um (1.071e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
+| size | 383.2 by 341.3 um (1.308e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
-| Cs, Cc, Cp extracted against drawn | 438.94, 60.83, 7.61 fF against 436.22, 60.35, 7.61 fF in the schematic, within 0.8% | `make extract` |
-| wiring on the summing nodes wp, wn | 130.3, 142.7 fF, against the 5 fF estimate | `make extract` |
-| wiring on the boosted gates g1, g2 | 105, 160 fF, against about 50 fF designed | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 29.4, 96.3, 12.3% with 14 codes wrong at each | `signoff run signoff/core.toml` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 100.51 (94.52 in the X branch), 7.61 fF against 436.22, 99.96 (93.93), 7.61 fF in the schematic, within 0.7% | `make extract` |
+| wiring on the summing nodes wp, wn | 133.2, 139.1 fF, 14.7 fF of it between them | `make extract` |
+| wiring on the boosted gates g1, g2 | 98.3, 100.0 fF | `make extract` |
+| summing_gain_error, extracted (tt, ff_hot) | 0.94, 0.72% with no code wrong | `signoff run signoff/core.toml` |
+| summing_gain_error, extracted, ss_cold | no operating point; 4.50% with 15 codes wrong with 10 Gohm from every node | side run of the bench |
 | planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
 
-The extracted alpha fails because the drawn wiring on the summing nodes is
-26 times the schematic's estimate and the boosted gates carry twice the
-load their boost capacitor was sized for. Cc, the deliberate part of Cp and
-the boost capacitors are resized from the extraction next, and the core is
-drawn tighter, before its extraction goes into the modulator.
+Cc, the boost capacitor and the preamplifier reset are sized from the
+extraction, and the schematic carries the extracted wiring as its
+estimates. The core still fails at ss_cold, where the bench finds no
+operating point, the preamplifier reset no longer conducts and the X
+branch's transmission gates do not settle the larger Cc (see the design
+failures), and it is larger than aimed at.
 
 ## Tools and set-up
 
