@@ -178,9 +178,10 @@ core first. Other targets:
 The whole modulator has 763 MOS devices, 84 rppd resistors and 71 cap_cmim
 capacitors. Its time points per clock cycle set the cost of the two long
 benches, so we count them on every change of the benches. The long decks
-set `xtrtol=5` and KLU (with `xtrtol=7` the supply ramp stalled at
-ss_cold), and the averaging logic prints every tenth cycle, which
-`make sim-typ` shows while it runs.
+set `xtrtol=5` and KLU (a whole run with `xtrtol=7` stopped nine of the
+twelve long runs with "timestep too small", against five at `xtrtol=5`),
+and the averaging logic prints every tenth cycle, which `make sim-typ`
+shows while it runs.
 
 | run | points a cycle | wall time, one thread, eight runs side by side |
 |---|---|---|
