@@ -15,7 +15,8 @@ level near VCM is an NMOS with its gate boosted to VCM + VDD by one shared
 cell, `boost`. The core (summing network, seven comparators and their
 ladder) is drawn with a short gdstk script on the kit's PCells, and is DRC
 and LVS clean. Its extraction is checked in its own configuration and is
-not yet in the modulator's loop.
+not yet in the modulator's loop, because it makes each long run about half
+as slow again (see the simulation time).
 
 ## Block diagram
 
@@ -51,21 +52,20 @@ not yet in the modulator's loop.
 
 The figures below come from the whole `signoff run signoff/wursa.toml` of
 `.ci/run` on a clean clone (schematic, three corners, three mismatch
-samples for test mode). The summing row on the extracted core comes from
-`signoff run signoff/core.toml` in a second clean-clone `.ci/run`, after
-the core's fault patch and bench had been mended. Rows that are not met
-are listed, with their reasons, in `signoff/pending`.
+samples for test mode), and the extracted core's from
+`signoff run signoff/core.toml` in the same run. Rows that are not met are
+listed, with their reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3771 | schematic | `modulator` |
-| power (mW) | 1.7 at tt | 0.542 | | | schematic | `modulator` |
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3757 | schematic | `modulator` |
+| power (mW) | 1.7 at tt | 0.547 | | | schematic | `modulator` |
 | startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 1.09 | 0.57 | 0.98 | schematic | `summing` |
-| summing_gain_error (%) | 1.5 | 29.4 | 96.3 | 12.3 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_variation (%, stretch) | 0.2 | 0.82 | 0.85 | 1.07 | schematic | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.30, 0.23, 0.38 | stopped, stopped, stopped | 0.38, stopped, 0.52 | schematic | `testmode` |
+| summing_gain_error (%) | 1.5 | 0.94 | no operating point | 0.72 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_error (%) | 1.5 | 4.72 | 4.74 | 3.23 | schematic | `summing` |
+| summing_gain_variation (%, stretch) | 0.2 | 0.76 | 3.46 | 1.01 | schematic | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.36, 0.35, 0.36 | stopped, stopped, stopped | 0.43, stopped, 0.58 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 103.4 | 102.8 | 105.4 | schematic | `stability` |
@@ -78,11 +78,18 @@ are listed, with their reasons, in `signoff/pending`.
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the ss_cold modulator at 1.98 us, test mode at ss_cold
-at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at 12.3 us. The one
-test-mode miss that ran through is ff_hot sample 3 at 0.52 LSB, whose
-thresholds move outward with j, as a threshold run of the core alone
-with mismatch (not kept as a bench) showed at up to 0.63 LSB.
+the failure notes): the ss_cold modulator at 0.714 us in the supply ramp,
+test mode at ss_cold at 0.621, 4.62 and 0.625 us, and ff_hot sample 2 at
+14.3 us. The test-mode misses that ran through are ff_hot samples 1 and 3
+at 0.43 and 0.58 LSB, both at comparator j = 1, whose threshold at ff_hot
+sits inward of -3 D.
+
+The summing row is met by the extracted core at tt and ff_hot. The
+schematic reads about 4% high because Cc is now sized for the extracted
+summing-node load, which the schematic's estimates still fall about 90 fF
+short of, and the modulator's configuration simulates the schematic until
+the extraction goes into the loop. The planted `cc_same_side` fault, judged
+on the same row, is pending with it.
 
 Other block figures from the same runs:
 
@@ -90,9 +97,9 @@ Other block figures from the same runs:
 |---|---|---|---|---|
 | ota1, ota2 DC gain (dB) | 63.1, 54.0 | 63.2, 55.0 | 60.9, 51.7 | `stability` |
 | noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 9.14, 5.86 | 6.10, 7.62, 5.08 | 8.91, 11.29, 7.05 | `noise` |
-| core power with clocks running, IBIAS included (uW) | 224 | 184 | 271 | `summing` |
-| core boosted gates g1, g2 (V) | 1.66, 1.62 | 1.56, 1.53 | 1.75, 1.70 | `summing` |
-| largest gate-source voltage on g1, g2 (V) | 1.18, 1.15 | 1.09, 1.07 | 1.27, 1.23 | `summing` |
+| core power with clocks running, IBIAS included (uW) | 227 | 186 | 275 | `summing` |
+| core boosted gates g1, g2 (V) | 1.59, 1.57 | 1.50, 1.48 | 1.68, 1.65 | `summing` |
+| largest gate-source voltage on g1, g2 (V) | 1.10, 1.11 | 1.01, 1.02 | 1.18, 1.18 | `summing` |
 | clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.81, 4.1, 10.5 | 2.52, 5.9, 14.1 | 1.46, 3.2, 8.4 | `clkgen` (first circuit, unchanged) |
 
 Outside the rows, ota1's output keeps its gain within 6 dB up to 0.147 V a
@@ -109,15 +116,19 @@ from 10 Hz to 20 kHz is added at gain 1.
 ## Drawn core
 
 `make layout` draws `core` from `circuits/core.spice` with the kit's
-KLayout PCells, one at a time, in hand-placed rows: the four summing
-branches with Cs in four units and Cc in two per side, common-centroid over
-two rows with dummies, the lower row drawn upside down so that both rows
-and the switches on the summing nodes share one channel; the seven
-preamplifiers in one row in the same orientation; the 32 unit rppd of the
-ladder with two dummies at each end; and the seven 1 pF tap capacitors in
-the row below it, beside the two boost capacitors. The summing nodes,
-boosted gates, Cc plates and preamplifier outputs keep a free track on
-either side of their own.
+KLayout PCells, one at a time, in hand-placed rows:
+
+- the four summing branches, with Cs in four units and Cc in two per side,
+  common-centroid over two rows with dummies. The lower row is drawn upside
+  down, so that both rows and the switches on the summing nodes share one
+  channel.
+- the seven preamplifiers in one row in the same orientation.
+- the 32 unit rppd of the ladder, with two dummies at each end.
+- the seven 1 pF tap capacitors in the row below the ladder, beside the two
+  boost capacitors.
+
+The summing nodes, boosted gates, Cc plates and preamplifier outputs keep a
+free track on either side of their own.
 
 ![drawn core](doc/core_layout.png)
 
@@ -175,7 +186,7 @@ core first. Other targets:
 
 ## Simulation time
 
-The whole modulator has 763 MOS devices, 84 rppd resistors and 71 cap_cmim
+The whole modulator has 801 MOS devices, 70 rppd resistors and 77 cap_cmim
 capacitors. Its time points per clock cycle set the cost of the two long
 benches, so we count them on every change of the benches. The long decks
 set `xtrtol=5` and KLU (a whole run with `xtrtol=7` stopped nine of the
@@ -185,23 +196,31 @@ shows while it runs.
 
 | run | points a cycle | wall time, one thread, eight runs side by side |
 |---|---|---|
-| `modulator`, tt (221 cycles) | 590 | 56.3 min |
-| `modulator`, ff_hot (221 cycles) | 565 | 53.6 min |
-| `testmode`, tt sample 1 (134 cycles) | 612 | 37.5 min |
-| `testmode`, ff_hot sample 1 (134 cycles) | 581 | 34.6 min |
+| `modulator`, tt (221 cycles) | 639 | 60.0 min |
+| `modulator`, ff_hot (221 cycles) | 611 | 59.7 min |
+| `testmode`, tt sample 1 (118 cycles) | 644 | 35.2 min |
+| `testmode`, ff_hot sample 1 (118 cycles) | 621 | 33.9 min |
 | first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
 
-About 500 of the 590 points of a modulator cycle fall in the first 10 ns
+About 450 of the 600 points of a modulator cycle fall in the first 10 ns
 of PH1 and in the 25 ns from the end of PH1 to PH2D, where the clock edges,
 the boost cells, the comparators and the logic's bridges all move. The
-quiet parts run at the 2 ns cap of the `.tran` step.
+quiet parts run at the 2 ns cap of the `.tran` step. Most of the time goes
+into evaluating the devices (187 of 206 s in a 4 us cut of the tt
+modulator), at about 3.8 Newton iterations a point, and a quarter of the
+points are rejected by the truncation error. Neither `xtrtol=7` (8% fewer
+points) nor taking the d_cosim instance out changed this much.
 
-`.ci/run` on a clean clone took 62.6 min on eight cores, set by the three
-modulator corners and the nine test-mode samples. This is above the 45
-minutes set: a test-mode sample takes about three times its 12 minute
-budget and a modulator corner about twice its 30 minutes, at about 26 ms a
-time point for the whole IP with eight runs side by side. The budgets in `signoff/wursa.toml` are 90
-min for a modulator corner and 60 min for a test-mode sample.
+`.ci/run` on a clean clone took 69.2 min on eight cores, set by the tt and
+ff_hot modulator corners, against the 45 minutes set. With the extracted
+core in the loop each run would be slower again: a 4 us cut of the tt
+modulator took 338 s with the extraction against 221 s on the schematic
+(11,267 points against 9,775, and the device evaluation half as long
+again, as the drawn transistors carry their junctions), which would put a
+modulator corner near 90 minutes. The extraction stays out of the modulator's
+configuration until the runs are faster. The budgets in
+`signoff/wursa.toml` are 90 min for a modulator corner and 60 min for a
+test-mode sample.
 
 ## Layout of the project
 

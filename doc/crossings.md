@@ -4,7 +4,9 @@ The locked corners pair slow transistors with a cold, low supply and fast
 transistors with a hot, high supply. We also run each block's shortest
 bench where the ranges cross: fast and hot at the low supply, and the
 passives against the transistors. `make crossings` runs them from
-`crossings/wursa.toml`, outside CI. All figures below are schematic.
+`crossings/wursa.toml`, outside CI. All figures below are schematic, and
+the `summing` ones are of the core before Cc was resized from its
+extraction. The crossings have not been run again since.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|

@@ -298,9 +298,10 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   stepping and the transient start without a solution. The first drawn core
   got through on the transient start alone.
 - Fix: not made yet. In side runs of the extracted deck, 10 Gohm from every
-  node to ground (`rshunt=1e10`) finds the operating point. It moves a
-  summing node by less than 0.1 mV before PQ, and the bench is the place
-  for it.
+  node to ground (`rshunt=1e10`) finds the operating point and moves a
+  summing node by less than 0.1 mV before PQ. Such a shunt is an ideal
+  element, so the bench will instead start from a supply ramp, as the noise
+  and stability benches do.
 
 ## Comparators of the extracted core at ss_cold (open)
 
@@ -346,9 +347,11 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Cause: not found. The mixed-signal time-step control with the d_cosim
   instance present is the suspect.
 - Fix: none yet. With the enables stepped after the supply ramp the whole
-  CI run stops in five runs: the modulator at ss_cold at 1.98 us, test
+  CI run stopped in five runs: the modulator at ss_cold at 1.98 us, test
   mode at ss_cold at 4.03, 5.79 and 0.66 us, and ff_hot sample 2 at the
-  same 12.3 us. They are listed in the pending list.
+  same 12.3 us. After the core's resize the same five runs stop, at
+  0.714 us, at 0.621, 4.62 and 0.625 us, and at 14.3 us. They are listed
+  in the pending list.
 - The 2 kohm lead did not hold. After the test-mode reset gates were
   shared between the integrators, the same resistors stopped every early
   case (the ss_cold modulator at 0.712 us, test mode at 0.61 to 1.39 us),
