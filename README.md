@@ -86,8 +86,9 @@ sits inward of -3 D.
 
 The summing row is met by the extracted core at tt and ff_hot. The
 schematic reads about 4% high because Cc is now sized for the extracted
-summing-node load, which the schematic's estimates still fall about 90 fF
-short of, and the modulator's configuration simulates the schematic until
+summing-node load, which the schematic still falls about 90 fF short of
+(its wire estimates hold 70 of the 133 fF extracted, see the failure
+notes), and the modulator's configuration simulates the schematic until
 the extraction goes into the loop. The planted `cc_same_side` fault, judged
 on the same row, is pending with it.
 

@@ -323,10 +323,11 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   4.7, 4.7 and 3.2% gain error at tt, ss_cold and ff_hot, all high, and
   decides every case, while the extracted core reads 0.94% at tt and 0.72%
   at ff_hot.
-- Cause: not found. The estimates hold the whole extracted wiring of the
-  summing nodes, and estimates on the preamplifier sources moved nothing.
-  About 90 fF of load on each summing node is still missing from the
-  schematic.
+- Cause: not found whole. The wire estimates cwp and cwn hold 70 and 68 fF
+  of the 133 and 139 fF that the extraction puts on the summing nodes.
+  With 118 and 124 fF (the extracted wiring less the 15 fF between the two
+  nodes) a side run of the schematic at tt read 2.57% instead of 4.72%,
+  still high. Estimates on the preamplifier sources moved nothing.
 - Fix: not made yet. Cc is set for the extracted core.
 
 ## Whole-IP runs stop with "timestep too small"
