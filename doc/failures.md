@@ -377,3 +377,8 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   `xtrtol=5` had stopped five. Cuts at `xtrtol=3`, at a 1 ns step cap and
   with `itl4=100` moved the early stops but cured none. The long decks keep
   `xtrtol=5`.
+- A defined power-up state for the comparators' SR latches (the second
+  NAND of each latch a nand2_2, tried on cuts of the CI decks, not kept)
+  let the ss_cold modulator run to 4 us and test-mode samples 1 and 3 past
+  the ramp, but stopped sample 2 in the ramp at 0.597 us, where it had run
+  to 4.62 us before.
