@@ -212,7 +212,7 @@ modulator), at about 3.8 Newton iterations a point, and a quarter of the
 points are rejected by the truncation error. Neither `xtrtol=7` (8% fewer
 points) nor taking the d_cosim instance out changed this much.
 
-`.ci/run` on a clean clone took 69.2 min on eight cores, set by the tt and
+`.ci/run` on a clean clone took 62.9 min on eight cores, set by the tt and
 ff_hot modulator corners, against the 45 minutes set. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic
