@@ -348,25 +348,17 @@ def local_risers(rows, prefix, nets=()):
         for net, *_ in row.pins:
             if (prefix and net.startswith(prefix + "/")) or net in nets:
                 seen.setdefault(net, set()).add(row.name)
-    crossing = sorted(net for net, names in seen.items() if len(names) > 1)
+    riser_column(rows, sorted(net for net, names in seen.items() if len(names) > 1))
+
+
+def riser_column(rows, nets):
+    """A riser column across the rows, with a free track either side of a spaced net."""
     aligned(rows)
     x = rows[0].x + 0.5
-    for net in crossing:
+    for net in nets:
         x += 2 * PITCH if spaced(net) else 0
         RISERS[net] = x
         x += 3 * PITCH if spaced(net) else PITCH
-    for row in rows:
-        row.x = x + 0.5
-
-
-def quiet_risers(rows):
-    """The summing nodes' own riser column, in the middle of the branches."""
-    aligned(rows)
-    x = rows[0].x + 0.5
-    for net in sorted(QUIET):
-        x += 2 * PITCH
-        RISERS[net] = x
-        x += 3 * PITCH
     for row in rows:
         row.x = x + 0.5
 
@@ -444,7 +436,7 @@ def draw(devices, library, ports):
         dummy_cap(row, cs, cs)
     for index, name in enumerate(branches):
         if index == len(branches) // 2:
-            quiet_risers(block)
+            riser_column(block, sorted(QUIET))  # the summing nodes rise in the middle of the branches
         aligned(block)
         plates = set(devices[f"{name}/xcsp"].nets[1:2] + devices[f"{name}/xcsn"].nets[1:2])
         group = members(devices, name) + [device for device in loose if plates & set(device.nets)]
