@@ -2,11 +2,11 @@ Summing network gain with the quantizer clocked
 .include ../circuits/clkgen.spice
 
 * SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vdl vdl 0 {vdd}
-vrp refp 0 1.0571
-vrm refm 0 0.1429
-vcm cm 0 0.6
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+vdl vdl 0 dc {vdd} pwl(0 0 20n {vdd})
+vrp refp 0 dc 1.0571 pwl(0 0 20n 1.0571)
+vrm refm 0 dc 0.1429 pwl(0 0 20n 0.1429)
+vcm cm 0 dc 0.6 pwl(0 0 20n 0.6)
 rrp refp vrefp 50
 rrm refm vrefm 50
 rcm cm vcm 50
@@ -15,10 +15,10 @@ rcm cm vcm 50
 cvrp vrefp 0 10p
 cvrm vrefm 0 10p
 cvcm vcm 0 10p
-ibias 0 ibias 5u
+ibias 0 ibias dc 5u pwl(0 0 20n 5u)
 
 * CLOCKS
-* CLK starts high, so the operating point finds PH1 on and the summing nodes reset.
+* CLK starts high, so PH1 is on and the summing nodes reset in the idle cycle.
 vclk clks 0 pulse({vdd} 0 97.4062n 0.5n 0.5n 97.1562n 195.3125n)
 rclk clks clk 50
 xclk clk ph1 ph1b ph1e ph2 ph2d pq vdl 0 clkgen
@@ -56,20 +56,20 @@ xl5 lo5 t5 vdl 0 sg13g2_buf_1
 xl6 lo6 t6 vdl 0 sg13g2_buf_1
 xl7 lo7 t7 vdl 0 sg13g2_buf_1
 
-* KLU, because the default solver finds no operating point at ss_cold (gmin and
-* source stepping both fail). The 0.5 ns step also caps the time step, because
-* with 1 ns the ss_cold run stops with 'timestep too small' at a strobe edge.
+* The 0.5 ns step caps the time step, because with 1 ns the ss_cold run stops
+* with 'timestep too small' at a strobe edge.
 .option klu
-.tran 0.5n 6445.3125n
 .save v(xdut.wp) v(xdut.wn) v(pq) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) i(vdd) v(vdd)
 .save v(xdut.g1) v(xdut.g2) v(xp) v(xn) v(vcm) v(v1p) v(v1n) v(v2p) v(v2n)
 .save v(xdut.b1p1) v(xdut.b1n1) v(xdut.b1p2) v(xdut.b1n2) v(xdut.b2p) v(xdut.b2n)
 .save v(xdut.xba1.cp) v(xdut.xba1.cn) v(xdut.xba2.cp) v(xdut.xba2.cn) v(xdut.xbb.cp) v(xdut.xbb.cn)
 
 .control
-run
+* Start from the supply ramp with every node at zero, because the boosted gate
+* of the phase that is on has no DC path, so the drawn core has no operating point.
+tran 0.5n 6445.3125n uic
 let dw = v(xdut.wp) - v(xdut.wn)
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * CASES
 * W = X + 2 V1 + V2, differential, and the code it must decide. Every W lies
@@ -206,7 +206,7 @@ end
 
 meas tran supply avg i(vdd) from=195.3125n to=6445.3125n
 * IBIAS counts too, because the top level sources it from VDD.
-let core_uw = 1e6 * v(vdd)[0] * (5e-6 - supply)
+let core_uw = 1e6 * 2 * half * (5e-6 - supply)
 print alpha_err_pct alpha_var_pct offset_mv code_errors core_uw vgs1_max vgs2_max gate1_level gate2_level
 .endc
 .end

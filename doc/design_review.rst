@@ -167,7 +167,8 @@ started from and the run that now covers it.
      - The noise, stability and sampler benches reached their operating point only
        through the transient fallback.
      - minor
-     - Each bench starts its transient with ``uic`` from a supply ramp, and the
+     - Each bench starts its transient with ``uic`` from a supply ramp, as does the
+       summing bench, whose drawn core has no operating point at ss_cold; the
        noise and stability benches print their operating point against the settled
        transient (``v1_op_mv``, ``op_cm_error_mv``).
      - those benches' logs

@@ -287,7 +287,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Fix: an 8 um reset, released through a 35 kohm and 50 fF delay and a
   buffer about 1.2 ns after PH2. tt and ff_hot then decide every case.
 
-## Extracted operating point at ss_cold (open)
+## Extracted operating point at ss_cold
 
 - Seen: every extracted `summing` run at ss_cold stops before its first
   time step ("Transient op failed, timestep too small"), while the
@@ -297,25 +297,42 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   behind its switches. The extracted netlist leaves gmin stepping, source
   stepping and the transient start without a solution. The first drawn core
   got through on the transient start alone.
-- Fix: not made yet. In side runs of the extracted deck, 10 Gohm from every
-  node to ground (`rshunt=1e10`) finds the operating point and moves a
-  summing node by less than 0.1 mV before PQ. Such a shunt is an ideal
-  element, so the bench will instead start from a supply ramp, as the noise
-  and stability benches do.
+- Fix: the bench starts from a 20 ns supply ramp with every node at zero
+  (`uic`), as the noise and stability benches do. In side runs 10 Gohm from
+  every node (`rshunt=1e10`) had found the operating point, but such a shunt
+  is an ideal element. The schematic reads the same as from its operating
+  point (4.720 against 4.721% at tt), and the extracted core at ss_cold now
+  gives a figure (`summing` in `signoff/core.toml`).
 
 ## Comparators of the extracted core at ss_cold (open)
 
-- Seen: with that shunt the extracted core at ss_cold reads 4.5% gain error
-  with 15 of 16 codes wrong, while tt and ff_hot decide every case.
-- Cause: at ss_cold the preamplifier outputs sit too low for the PMOS reset
-  to conduct, so an outer preamplifier enters PH2 about 0.31 V toward its
-  tap difference and has recovered only part of it at PQ. The X branch also
-  reads about 4% low, because its 1 and 2 um transmission gates no longer
-  settle the 94 fF Cc.
+- Seen: from the supply ramp the extracted core at ss_cold reads 4.50% gain
+  error with 14 of 16 codes wrong, the decisions drawn toward mid-scale,
+  while tt and ff_hot decide every case (`summing` in `signoff/core.toml`).
+- Cause: at ss_cold the preamplifier outputs sit at 0.32 to 0.37 V in the
+  extracted core against 0.78 to 0.91 V in the schematic, too low for the
+  PMOS reset to conduct (an outer preamplifier holds 0.31 V through PH1) and
+  below the StrongARM input pair's threshold. With the summing nodes held at
+  VCM and the same bias, the operating points of the two netlists differ in
+  the tails: the layout script re-fingers each comparator device to its row
+  height, so the 10.5 um tails (and the PMOS loads, the 8 um reset and the
+  latch tail) are drawn as one finger where the schematic simulates two.
+  One finger carries 7.4 uA a side at ss_cold against 5.6 uA for two, and
+  the output level is VDD less 120 kohm times the tails' current less the
+  PMOS loads', a difference of two mirrored currents that this 30% moves by
+  0.45 V. At tt the extracted core draws 274 uW against 224 uW.
+  The X branch also reads low at ss_cold, because its 1 and 2 um
+  transmission gates no longer settle the 94 fF Cc.
 - Tried: an NMOS reset on an inverted copy of the delayed phase beside the
   PMOS left 15 codes wrong at ss_cold and made 5 wrong at ff_hot. X-branch
   gates of 2 and 4 um brought ss_cold to 1.8% but moved tt to 1.8%.
-- Fix: not made yet.
+- Tried: drawing the schematic's finger counts (the layout script keeps a
+  device's ng where its fingers fit the row). The core grew from 383 to
+  481 um wide; ss_cold read 3.18% with no code wrong, but tt read 2.77% with
+  9 codes wrong and ff_hot 1.12% with 10 wrong. Not kept.
+- Fix: not made yet. The preamplifier needs an output level that does not
+  hang on a difference of currents, and the schematic the finger counts that
+  are drawn.
 
 ## Schematic and extraction disagree on the summing gain (open)
 
@@ -323,11 +340,16 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   4.7, 4.7 and 3.2% gain error at tt, ss_cold and ff_hot, all high, and
   decides every case, while the extracted core reads 0.94% at tt and 0.72%
   at ff_hot.
-- Cause: not found whole. The wire estimates cwp and cwn hold 70 and 68 fF
-  of the 133 and 139 fF that the extraction puts on the summing nodes.
-  With 118 and 124 fF (the extracted wiring less the 15 fF between the two
-  nodes) a side run of the schematic at tt read 2.57% instead of 4.72%,
-  still high. Estimates on the preamplifier sources moved nothing.
+- Cause: not found whole. The extraction's 133 and 139 fF on the summing
+  nodes hold 69.7 and 67.5 fF to ground and 14.7 fF between them, which the
+  estimates cwp, cwn and cww (70, 68 and 15 fF) already carry. The other
+  49 fF a side couple to nodes that move: each branch's own Cs bottom plate
+  (3.3 to 3.9 fF, adding to Cs), the Cc plates, the seven preamplifier
+  sources (1.4 fF each) and the boosted gate g2 (3.1 fF on wp, 5.3 fF on
+  wn). Each Cc top plate also couples 4.1 fF to its own bottom plate and
+  4.7 fF to the other. With all of the 118 and 124 fF to ground a side run
+  of the schematic at tt read 2.57% instead of 4.72%, still high; the
+  drawn one-finger tails (see above) also differ.
 - Fix: not made yet. Cc is set for the extracted core.
 
 ## Whole-IP runs stop with "timestep too small"
