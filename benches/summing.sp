@@ -168,6 +168,12 @@ while k < npair
 end
 let last = used - 1
 let gains = alpha[0,$&last]
+let k = 0
+while k < used
+  let g = gains[k]
+  echo pair gain $&g
+  let k = k + 1
+end
 let alpha_err_pct = 100 * vecmax(abs(gains - 1))
 let alpha_var_pct = 100 * (vecmax(gains) - vecmin(gains))
 let offset_mv = 1000 * mean(offsets)
@@ -176,6 +182,10 @@ let k = 0
 while k < ncase
   if abs(codes[k] - expected[k]) > 0.5
     let code_errors = code_errors + 1
+    let got = codes[k]
+    let want = expected[k]
+    let w = wsum[k]
+    echo wrong code in case $&k at W $&w: $&got instead of $&want
   end
   let k = k + 1
 end

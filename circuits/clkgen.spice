@@ -28,7 +28,7 @@ xr_gap2 PH1 ph1_late VSS rppd w=0.5u l=43u b=0        $ 22.6 kohm, non-overlap i
 xc_gap2 ph1_late VSS cap_cmim w=8u l=8u                  $ 97 fF
 xr_lead PH1E ph1e_late VSS rppd w=0.5u l=3u b=0       $ 1.6 kohm, PH1E lead
 xc_lead ph1e_late VSS cap_cmim w=8u l=8u                 $ 97 fF
-xr_pq PH2 pq_late VSS rppd w=0.5u l=53u b=0           $ 28 kohm, strobe delay
+xr_pq PH2 pq_late VSS rppd w=0.5u l=80u b=0           $ 42 kohm, strobe delay: the preamplifiers get 3 ns at ff_hot
 xc_pq pq_late VSS cap_cmim w=10u l=10u                   $ 152 fF
 xr_ph2d PH2 ph2d_late VSS rppd w=0.5u l=122u b=0      $ 64 kohm, DAC phase delay
 xc_ph2d ph2d_late VSS cap_cmim w=11.5u l=11.5u           $ 199 fF

@@ -1,38 +1,41 @@
 * PREAMP, LATCH AND SR LATCH
-.subckt core_comparator WP WN TP TN PH2 PQ T NB PB VDD VSS
+.subckt core_comparator WP WN TP TN PH2 PQ T NB VDD VSS
 
 * PREAMPLIFIER
 * Each pair has its own two tails and a floating degeneration resistor, so no
 * bias drop sits under the sources, which are only about 0.1 V above VSS at
 * ss_cold with the inputs at 0.47 V.
-xm1a on WP s1a VSS sg13_lv_nmos w=6u l=1u ng=2        $ WL 6 um2, delvto sigma 1.6 mV, gm/ID 16 at 7 uA (nmos_vds0.6, L 1)
-xm1b op WN s1b VSS sg13_lv_nmos w=6u l=1u ng=2
+xm1a on WP s1a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ W/L 6 as at L 1 for the same gm, WL 1.5 um2 for a quarter of the gate load on W', delvto sigma 3.2 mV
+xm1b op WN s1b VSS sg13_lv_nmos w=3u l=0.5u ng=2
 xr1 s1a s1b VSS rppd w=0.5u l=34u b=0                 $ 18 kohm, with 2/gm of 18 kohm 7 uA at 0.25 V
-xm1ta s1a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2   $ 7 uA, 1.4 times the bias diode, WL 42 um2
-xm1tb s1b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
-xm2a op TP s2a VSS sg13_lv_nmos w=6u l=1u ng=2
-xm2b on TN s2b VSS sg13_lv_nmos w=6u l=1u ng=2
+xm1ta s1a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1   $ 7 uA, 1.4 times the bias diode in one finger as it, WL 42 um2
+xm1tb s1b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
+xm2a op TP s2a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ as xm1a, so both pairs have one gm
+xm2b on TN s2b VSS sg13_lv_nmos w=3u l=0.5u ng=2
 xr2 s2a s2b VSS rppd w=0.5u l=34u b=0
-xm2ta s2a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
-xm2tb s2b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=2
+xm2ta s2a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
+xm2tb s2b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
 
 * LOADS
-* The PMOS sources carry 8.75 of the 14 uA, so the 120 kohm loads drop about 0.35 V.
-xpla on PB VDD VDD sg13_lv_pmos w=7u l=2u ng=2        $ 1.75 times the PMOS diode, gm/ID 7 (pmos_vds0.2, L 2)
-xplb op PB VDD VDD sg13_lv_pmos w=7u l=2u ng=2
-xrla VDD on VSS rppd w=0.5u l=228u b=0                $ 120 kohm, gain 2 x 72k / 36k = 4 with the PMOS output resistance
-xrlb VDD op VSS rppd w=0.5u l=228u b=0
+* The PMOS gates take the outputs' mid-point, so the loads set the common mode
+* at VDD - Vsg whatever the tails carry, and the resistors set the gain.
+xpla on cm VDD VDD sg13_lv_pmos w=32u l=1u ng=4       $ 14 uA at Vsg 0.5 V at ss_cold, output common mode 0.57 V there
+xplb op cm VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+xrla on cm VSS rppd w=0.5u l=342u b=0                 $ 180 kohm, gain 4.0 at ff_hot with the PMOS output resistance
+xrlb op cm VSS rppd w=0.5u l=342u b=0
 
 * OUTPUT RESET
 * The outputs are shorted while PH2 is low and released as W' settles, so each
 * decision starts from zero and the PH1 levels of up to 0.8 V leave no memory.
 * The core drives PH2 late by about 1.2 ns (see PREAMPLIFIER RELEASE).
-xmz op PH2 on VDD sg13_lv_pmos w=8u l=0.13u ng=2       $ the outer preamplifiers leave PH1 within 50 mV at tt, not 130 mV as with 2 um
+xmz op PH2 on VDD sg13_lv_pmos w=8u l=0.13u ng=1       $ the outer preamplifiers leave PH1 within 50 mV at tt, not 130 mV as with 2 um
 cwop op VSS 21f                                        $ wire estimate, outputs through five rows
 cwon on VSS 24f                                        $ wire estimate, as cwop
+cwsa WP s1a 1.2f                                       $ wire estimate, tap of W' over the pair's source
+cwsb WN s1b 0.9f                                       $ wire estimate, as cwsa
 
 * STRONGARM LATCH
-xmt x PQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2       $ tail at minimum L (nmos_vds0.2, L 0.13, delay 4 ps)
+xmt x PQ VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1       $ tail at minimum L (nmos_vds0.2, L 0.13, delay 4 ps)
 xmi1 d1 op x VSS sg13_lv_nmos w=2u l=0.3u ng=1        $ WL 0.6 um2, 5 mV per device, divided by the preamp gain
 xmi2 d2 on x VSS sg13_lv_nmos w=2u l=0.3u ng=1
 xmn1 qn qp d1 VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ regeneration, as the input width
@@ -63,14 +66,20 @@ xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
 .subckt core_branch BP BN WP WN VCM G1 G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=8.11u l=8.11u                   $ Cc 100 fF, 4Cc close to the extracted Cp with the comparators clocked
-xccn cn BN cap_cmim w=8.11u l=8.11u
+xccp cp BP cap_cmim w=7.1u l=7.1u                     $ Cc 77 fF, 4Cc close to the extracted Cp with the comparators clocked
+xccn cn BN cap_cmim w=7.1u l=7.1u
 cbsp BP VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
 cbsn BN VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
 cbpn BP BN 31f                   $ bottom-plate estimate, the two plates' tracks side by side
 cwcp cp VSS 8f                   $ wire estimate, Cc plate to its switches
 cwcn cn VSS 9f                   $ wire estimate, Cc plate to its switches
 cwcc cp cn 5f                    $ wire estimate, the two Cc plates
+cwsn WP BN 3.6f                  $ wire estimate, summing track over its own Cs bottom plate
+cwsp WN BP 3.2f                  $ wire estimate, as cwsn
+cwxp WP BP 0.9f                  $ wire estimate, summing track beside the other plate
+cwxn WN BN 1.2f                  $ wire estimate, as cwxp
+cwpc WP cn 1.2f                  $ wire estimate, summing track beside the Cc plates
+cwnc WN cp 1.4f                  $ wire estimate, as cwpc
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ 750 ohm at 3 kohm um, tau 0.35 ns on Cs
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
@@ -87,23 +96,29 @@ xcn2 cn G2 WP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 .subckt core_branch_x BP BN WP WN VCM G2 PH1 PH1B PH2 PH2B VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-* Cc is 6 fF below core_branch's because the transmission gates put about
-* 6 fF more wiring on each Cc plate, which adds to this branch's gain alone.
-xccp cp BP cap_cmim w=7.86u l=7.86u                   $ Cc 94 fF
-xccn cn BN cap_cmim w=7.86u l=7.86u
+* Cc is 5 fF below core_branch's because the transmission gates put about
+* 5 fF more wiring on each Cc plate, which adds to this branch's gain alone.
+xccp cp BP cap_cmim w=6.85u l=6.85u                   $ Cc 72 fF
+xccn cn BN cap_cmim w=6.85u l=6.85u
 cbsp BP VSS 44f                  $ bottom-plate estimate, plate and port wiring as extracted
 cbsn BN VSS 58f                  $ bottom-plate estimate, plate and port wiring as extracted
 cbpn BP BN 19f                   $ bottom-plate estimate, the two port risers
 cwcp cp VSS 14f                  $ wire estimate, Cc plate to its transmission gates
 cwcn cn VSS 15f                  $ wire estimate, Cc plate to its transmission gates
 cwcc cp cn 8f                    $ wire estimate, the two Cc plates
+cwsn WP BN 3.3f                  $ wire estimate, summing track over its own Cs bottom plate
+cwsp WN BP 3.3f                  $ wire estimate, as cwsn
+cwxp WP BP 1.5f                  $ wire estimate, summing track beside the other plate
+cwxn WN BN 1.6f                  $ wire estimate, as cwxp
+cwpc WP cn 4.0f                  $ wire estimate, summing track beside the transmission gates
+cwnc WN cp 4.7f                  $ wire estimate, as cwpc
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ as in core_branch
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcp1 cp BN PH1 PH1B VDD VSS core_tg wn=1u wp=2u       $ twice the minimum, settles Cc at ss_cold
-xcn1 cn BP PH1 PH1B VDD VSS core_tg wn=1u wp=2u
-xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=1u wp=2u
-xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=1u wp=2u
+xcp1 cp BN PH1 PH1B VDD VSS core_tg wn=2u wp=4u       $ settles Cc within the strobe delay at ss_cold
+xcn1 cn BP PH1 PH1B VDD VSS core_tg wn=2u wp=4u
+xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=2u wp=4u
+xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=2u wp=4u
 .ends core_branch_x
 
 * GATE BOOST
@@ -158,11 +173,19 @@ xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF o
 xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=2.2u l=2.2u                    $ 7.6 fF, trims 4Cc - Cp to about +0.05 Cp
-xcpn wn VSS cap_cmim w=2.2u l=2.2u
-cwp wp VSS 70f                                         $ wire estimate, Cs plates, branch channel and seven preamp taps
-cwn wn VSS 68f                                         $ wire estimate, as cwp
+xcpp wp VSS cap_cmim w=7.4u l=7.4u                    $ 83 fF, trims 4Cc - Cp to alpha of 1 on the extracted core
+xcpn wn VSS cap_cmim w=7.4u l=7.4u
+cwp wp VSS 67f                                         $ wire estimate, Cs plates, branch channel and seven preamp taps
+cwn wn VSS 65f                                         $ wire estimate, as cwp
 cww wp wn 15f                                          $ wire estimate, the two summing tracks
+cwpg wp g2 3.1f                                        $ wire estimate, summing track beside the boosted gate
+cwng wn g2 5.4f                                        $ wire estimate, as cwpg
+cwpv wp VCM 1.9f                                       $ wire estimate, summing track beside VCM
+cwnv wn VCM 2.5f                                       $ wire estimate, as cwpv
+cwpp wp PH2 1.3f                                       $ wire estimate, summing track beside PH2
+cwnp wn PH2 2.3f                                       $ wire estimate, as cwpp
+cwpb wp ph2b 1.0f                                      $ wire estimate, summing track beside PH2B
+cwnb wn ph2b 2.1f                                      $ wire estimate, as cwpb
 cwg1 g1 VSS 97f                                        $ wire estimate, boosted gate across the four branches
 cwg2 g2 VSS 99f                                        $ wire estimate, as cwg1
 
@@ -212,13 +235,9 @@ xdtn2 tn2 VSS cap_cmim w=25u l=25u                    $ 942 fF
 xdtn3 tn3 VSS cap_cmim w=25u l=25u                    $ 942 fF
 
 * PREAMP BIAS
-* IBIAS brings 5 uA into the diode. The tails copy it at 1.4 times, and a 5 uA
-* copy sets the PMOS load diode.
+* IBIAS brings 5 uA into the diode, and the tails copy it at 1.4 times.
 xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1   $ 5 uA, gm/ID 15 (nmos_vds0.6, L 4)
-xmbp pb IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1     $ 1:1 copy for the PMOS diode
-xpb pb pb VDD VDD sg13_lv_pmos w=4u l=2u ng=1           $ 5 uA, gm/ID 7 (pmos_vds0.2, L 2)
 xdnb IBIAS VSS cap_cmim w=10u l=10u
-xdpb pb VDD cap_cmim w=10u l=10u
 
 * PREAMPLIFIER RELEASE
 * The drawn summing nodes settle about 2 ns after PH2 at tt. Released with PH2,
@@ -230,11 +249,11 @@ xbd ph2_late ph2_rc VDD VSS sg13g2_buf_1               $ seven 8 um reset gates
 
 * COMPARATORS
 * T1 to T7 are j = -3 to 3, and each compares W' with tap(j) - tap(-j).
-xq1 wp wn tn3 tp3 ph2_late PQ T1 IBIAS pb VDD VSS core_comparator
-xq2 wp wn tn2 tp2 ph2_late PQ T2 IBIAS pb VDD VSS core_comparator
-xq3 wp wn tn1 tp1 ph2_late PQ T3 IBIAS pb VDD VSS core_comparator
-xq4 wp wn tm tm ph2_late PQ T4 IBIAS pb VDD VSS core_comparator
-xq5 wp wn tp1 tn1 ph2_late PQ T5 IBIAS pb VDD VSS core_comparator
-xq6 wp wn tp2 tn2 ph2_late PQ T6 IBIAS pb VDD VSS core_comparator
-xq7 wp wn tp3 tn3 ph2_late PQ T7 IBIAS pb VDD VSS core_comparator
+xq1 wp wn tn3 tp3 ph2_late PQ T1 IBIAS VDD VSS core_comparator
+xq2 wp wn tn2 tp2 ph2_late PQ T2 IBIAS VDD VSS core_comparator
+xq3 wp wn tn1 tp1 ph2_late PQ T3 IBIAS VDD VSS core_comparator
+xq4 wp wn tm tm ph2_late PQ T4 IBIAS VDD VSS core_comparator
+xq5 wp wn tp1 tn1 ph2_late PQ T5 IBIAS VDD VSS core_comparator
+xq6 wp wn tp2 tn2 ph2_late PQ T6 IBIAS VDD VSS core_comparator
+xq7 wp wn tp3 tn3 ph2_late PQ T7 IBIAS VDD VSS core_comparator
 .ends core

@@ -79,9 +79,11 @@ now, or the pending row that waits for the step that brings it.
        spreads from about -0.9% to +0.7%.
      - minor
      - 4Cc aimed at about 1.04 Cp, part of Cp a deliberate cap_cmim, Cc resized
-       from the extracted Cp.
-     - ``summing_gain_error`` at every corner; on the extracted core once drawn
-       (pending)
+       from the extracted Cp. The preamplifier input pairs were cut to a quarter
+       of their gate area, because their bootstrapped gate capacitance moved Cp
+       with gm and drive, and the deliberate MIM now carries 83 fF of Cp a side.
+     - ``summing_gain_error`` at every corner on the extracted core (``summing``
+       in ``signoff/core.toml``)
    * - R10
      - In .ac and .noise floating capacitor nodes take their bias from the kit's gate
        current.
@@ -137,7 +139,10 @@ started from and the run that now covers it.
        0.19 LSB with no mismatch, and one sample by more than 0.72 LSB.
      - serious
      - A preamplifier with a gain of 4 or more, linear to 0.25 V on each pair at
-       every corner, biased from IBIAS.
+       every corner, biased from IBIAS. Its PMOS loads take the outputs'
+       mid-point, so the output level does not hang on matched currents. PQ
+       moved from about 4 ns to 5.8 ns after PH2 at tt (4.5 ns at ff_hot),
+       because the preamplifier needs about 3 ns from its release.
      - ``testmode_error`` and ``testmode_transitions`` at every corner with three
        samples; the summing bench's ``code_errors``
    * - R14

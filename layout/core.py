@@ -17,6 +17,7 @@ CUT = 0.19
 PAD = 0.29           # a cut with 0.05 all round
 PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
+PROBLEMS = []        # devices that do not fit their rows
 QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
 GUARDED = {"g1", "g2", "ph1b", "ph2b", "XP", "XN", "ph2_late"}  # boosted gates, phases, X plates: a free track each side
 DELAY = "ph2_rc"      # RC node of the preamplifier release
@@ -89,19 +90,11 @@ def poly_contact(row, x, y):
     row.shape(METAL1, x - PAD_M1 / 2, y - PAD_M1 / 2, x + PAD_M1 / 2, y + PAD_M1 / 2)
 
 
-def finger_count(width, tallest):
-    """Fewest fingers no taller than tallest, each a whole number of 10 nm."""
-    count = max(1, -(-width // tallest))
-    while abs(round(width / count, 2) * count - width) > 1e-6:
-        count += 1
-    return int(count)
-
-
 def mos(row, device, tallest=None):
     kind = "nmos" if "nmos" in device.model else "pmos"
     ng = int(device.value("ng")) if "ng" in device.params else 1
-    if tallest:
-        ng = finger_count(device.value("w"), tallest)
+    if tallest and device.value("w") / ng > tallest + 1e-9:
+        PROBLEMS.append(f"{row.name}: {device.name} has fingers of {device.value('w') / ng:.2f} um, taller than the row's {tallest} um")
     cell = kit.pcell(kind, w=device.params["w"], l=device.params["l"], ng=ng)
     x0 = row.x + 0.6
     row.items.append((cell, x0, 0.0, 0))
@@ -415,7 +408,7 @@ def draw(devices, library, ports):
     for device in of_kind(delay, "cap_cmim"):
         unit_cap(ladder, device, device.value("w"), device.value("l"))
     stdcell_group(ladder, library, [device for device in delay if device.model.startswith("sg13g2_")])
-    bias_mos = [device for device in top_level if device.name.startswith(("xmb", "xpb"))]
+    bias_mos = [device for device in top_level if device.name.startswith("xmb")]
     nmos_line(ladder, of_kind(bias_mos, "nmos"))
 
     # SUMMING BRANCHES AND THEIR SWITCHES
@@ -450,7 +443,7 @@ def draw(devices, library, ports):
     aligned(block)
     for row in branch_rows:
         dummy_cap(row, cs, cs)
-    branch_rows[1].skip(2.0)  # narrow plates: the two Cp tabs would stand 0.38 um apart
+    branch_rows[1].skip(1.0)  # the two Cp plates offset, so their tabs never share a column
     for row, device in zip(branch_rows, summing_caps):
         unit_cap(row, device, device.value("w"), device.value("l"))
 
@@ -458,7 +451,6 @@ def draw(devices, library, ports):
     summing = [device for device in loose if QUIET & set(device.nets)]
     switches(branch_rows[1], branch_rows[1], summing)
     switches(switch_n, switch_p, [device for device in loose if device not in summing])
-    pmos_groups(switch_p, of_kind(bias_mos, "pmos"))
     switch_n.skip(1.0)
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_") and device not in delay])
 
@@ -466,7 +458,7 @@ def draw(devices, library, ports):
     local_risers(block, "", {"ph1b", "ph2b"})
 
     # COMPARATORS
-    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 41.0), Row("wells", 10.0), Row("latch_wells", 3.0),
+    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 45.0), Row("wells", 10.0), Row("latch_wells", 3.0),
               Row("latch", 5.0)]
     for name in instances:
         if name.startswith("xq"):
@@ -599,6 +591,7 @@ def main():
     library = kit.stdcells()
     rows = draw(devices, library, ports)
     top, problems, missing = assemble(rows, ports)
+    problems = PROBLEMS + problems
     if missing:
         problems.append("ports on no track: " + " ".join(missing))
     if problems:

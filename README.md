@@ -62,9 +62,9 @@ listed, with their reasons, in `signoff/pending`.
 | power (mW) | 1.7 at tt | 0.547 | | | schematic | `modulator` |
 | startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.92 | 4.50, 14 codes wrong | 0.72 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_error (%) | 1.5 | 4.72 | 4.74 | 3.31 | schematic | `summing` |
-| summing_gain_variation (%, stretch) | 0.2 | 0.77 | 3.46 | 1.09 | schematic | `summing` |
+| summing_gain_error (%) | 1.5 | 1.16 | 0.54 | 0.68 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_error (%) | 1.5 | 2.10 | 1.30 | 1.77 | schematic | `summing` |
+| summing_gain_variation (%, stretch) | 0.2 | 1.40 | 1.20 | 1.86 | schematic | `summing` |
 | testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.36, 0.35, 0.36 | stopped, stopped, stopped | 0.43, stopped, 0.58 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
@@ -84,15 +84,13 @@ test mode at ss_cold at 0.621, 4.62 and 0.625 us, and ff_hot sample 2 at
 at 0.43 and 0.58 LSB, both at comparator j = 1, whose threshold at ff_hot
 sits inward of -3 D.
 
-The summing row is met by the extracted core at tt and ff_hot. At ss_cold
-the drawn preamplifier tails (one finger, where the schematic has two)
-carry about 30% more and pull the preamplifier outputs too low for the
-reset and the latch (see the failure notes). The schematic reads about 4%
-high because Cc is sized on the extracted core, and the schematic lacks the
-extraction's couplings from the summing nodes to the plates, gates and
-preamplifier sources that move; the modulator's configuration simulates the
-schematic until the extraction goes into the loop. The planted `cc_same_side` fault, judged
-on the same row, is pending with it.
+The summing row is met by the extracted core at every corner with no code
+decided wrong. The schematic reads about 1% higher, because Cc is sized on
+the extraction and the schematic's wire estimates do not hold all of the
+extraction's couplings. The modulator's configuration simulates the
+schematic until the extracted core fits the time budget of the whole-IP
+runs, so its summing row and the planted `cc_same_side` fault, judged on
+the same row, are pending.
 
 Other block figures from the same runs:
 
@@ -100,11 +98,11 @@ Other block figures from the same runs:
 |---|---|---|---|---|
 | ota1, ota2 DC gain (dB) | 63.1, 54.0 | 63.2, 55.0 | 60.9, 51.7 | `stability` |
 | noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 9.14, 5.86 | 6.10, 7.62, 5.08 | 8.91, 11.29, 7.05 | `noise` |
-| core power with clocks running, IBIAS included, schematic (uW) | 224 | 184 | 271 | `summing` |
-| the same on the extracted core (uW) | 274 | 236 | 313 | `summing` in `signoff/core.toml` |
-| core boosted gates g1, g2 (V) | 1.59, 1.57 | 1.50, 1.48 | 1.68, 1.65 | `summing` |
-| largest gate-source voltage on g1, g2 (V) | 1.10, 1.11 | 1.01, 1.02 | 1.18, 1.18 | `summing` |
-| clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.81, 4.1, 10.5 | 2.52, 5.9, 14.1 | 1.46, 3.2, 8.4 | `clkgen` (first circuit, unchanged) |
+| core power with clocks running, IBIAS included, schematic (uW) | 263 | 226 | 302 | `summing` |
+| the same on the extracted core (uW) | 266 | 228 | 306 | `summing` in `signoff/core.toml` |
+| core boosted gates g1, g2 (V) | 1.59, 1.56 | 1.50, 1.47 | 1.68, 1.64 | `summing` |
+| largest gate-source voltage on g1, g2 (V) | 1.10, 1.09 | 1.01, 1.01 | 1.18, 1.17 | `summing` |
+| clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.80, 5.8, 10.5 | 2.52, 8.2, 14.0 | 1.46, 4.5, 8.4 | `clkgen` |
 
 Outside the rows, ota1's output keeps its gain within 6 dB up to 0.147 V a
 side from VCM at ss_cold (a side run of ota1 alone in open loop, not kept as
@@ -138,22 +136,20 @@ free track on either side of their own.
 
 | figure | value | run |
 |---|---|---|
-| size | 383.2 by 341.3 um (1.308e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
+| size | 390.9 by 344.0 um (1.345e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
-| Cs, Cc, Cp extracted against drawn | 438.94, 100.51 (94.52 in the X branch), 7.61 fF against 436.22, 99.96 (93.93), 7.61 fF in the schematic, within 0.7% | `make extract` |
-| wiring on the summing nodes wp, wn | 133.2, 139.1 fF, 14.7 fF of it between them | `make extract` |
-| wiring on the boosted gates g1, g2 | 98.3, 100.0 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.92, 4.50, 0.72% with 0, 14 and 0 codes wrong | `signoff sim signoff/core.toml summing` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 77.21 (71.97 in the X branch), 83.32 fF against 436.22, 76.75 (71.48), 83.32 fF in the schematic, within 0.7% | `make extract` |
+| wiring on the summing nodes wp, wn | 129.6, 135.8 fF, 15.4 fF of it between them | `make extract` |
+| wiring on the boosted gates g1, g2 | 97.6, 97.2 fF | `make extract` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 1.16, 0.54, 0.68% with no code wrong | `signoff sim signoff/core.toml summing` |
 | planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
 
-Cc, the boost capacitor and the preamplifier reset are sized from the
-extraction, and the schematic carries the extracted wiring to ground and
-between the summing nodes as its estimates. The summing bench starts from a
-supply ramp, because the drawn core has no operating point at ss_cold. The
-core still fails there: the layout script draws the preamplifier tails, the
-PMOS loads, the reset and the latch tail as one finger each where the
-schematic has two, and the one-finger tails carry more (the extracted core
-draws 22% more power at tt). The core is also larger than aimed at.
+Cc, the deliberate part of Cp, the boost capacitor and the preamplifier
+reset are sized from the extraction. The schematic carries the extracted
+wiring of the summing nodes as its estimates, to ground and to the nodes
+beside them. The summing bench starts from a supply ramp, because the drawn
+core has no operating point at ss_cold. The layout script draws each device
+with the schematic's finger count, and the core is larger than aimed at.
 
 ## Tools and set-up
 

@@ -1,9 +1,9 @@
 # Design failures
 
-Each entry is a failure met while building the first whole circuit, with
-its cause and the fix. Every figure is from the schematic, read from the
-bench that each entry names (`signoff sim` at tt, or the whole `signoff run`
-for the corner entries).
+Each entry is a failure met while building the circuit, with its cause and
+the fix. Figures are from the schematic unless an entry says the extracted
+core, and each entry names the bench that gave them (`signoff sim` at tt,
+or the whole `signoff run` for the corner entries).
 
 ## PMOS input pair of ota1 out of headroom
 
@@ -304,35 +304,53 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   point (4.720 against 4.721% at tt), and the extracted core at ss_cold now
   gives a figure (`summing` in `signoff/core.toml`).
 
-## Comparators of the extracted core at ss_cold (open)
+## Comparators of the extracted core at ss_cold
 
-- Seen: from the supply ramp the extracted core at ss_cold reads 4.50% gain
+- Seen: from the supply ramp the extracted core at ss_cold read 4.50% gain
   error with 14 of 16 codes wrong, the decisions drawn toward mid-scale,
-  while tt and ff_hot decide every case (`summing` in `signoff/core.toml`).
-- Cause: at ss_cold the preamplifier outputs sit at 0.32 to 0.37 V in the
+  while tt and ff_hot decided every case (`summing` in `signoff/core.toml`).
+- Cause: at ss_cold the preamplifier outputs sat at 0.32 to 0.37 V in the
   extracted core against 0.78 to 0.91 V in the schematic, too low for the
-  PMOS reset to conduct (an outer preamplifier holds 0.31 V through PH1) and
-  below the StrongARM input pair's threshold. With the summing nodes held at
-  VCM and the same bias, the operating points of the two netlists differ in
-  the tails: the layout script re-fingers each comparator device to its row
-  height, so the 10.5 um tails (and the PMOS loads, the 8 um reset and the
-  latch tail) are drawn as one finger where the schematic simulates two.
-  One finger carries 7.4 uA a side at ss_cold against 5.6 uA for two, and
-  the output level is VDD less 120 kohm times the tails' current less the
-  PMOS loads', a difference of two mirrored currents that this 30% moves by
-  0.45 V. At tt the extracted core draws 274 uW against 224 uW.
-  The X branch also reads low at ss_cold, because its 1 and 2 um
-  transmission gates no longer settle the 94 fF Cc.
+  PMOS reset to conduct and below the StrongARM input pair's threshold. The
+  layout script re-fingered each comparator device to its row height, so
+  the 10.5 um tails were drawn as one finger where the schematic simulated
+  two. One finger carries 7.4 uA a side at ss_cold against 5.6 uA for two,
+  and the output level was VDD less 120 kohm times the tails' current less
+  the PMOS loads', a difference of two mirrored currents that this 30%
+  moved by 0.45 V.
 - Tried: an NMOS reset on an inverted copy of the delayed phase beside the
   PMOS left 15 codes wrong at ss_cold and made 5 wrong at ff_hot. X-branch
   gates of 2 and 4 um brought ss_cold to 1.8% but moved tt to 1.8%.
-- Tried: drawing the schematic's finger counts (the layout script keeps a
-  device's ng where its fingers fit the row). The core grew from 383 to
-  481 um wide; ss_cold read 3.18% with no code wrong, but tt read 2.77% with
-  9 codes wrong and ff_hot 1.12% with 10 wrong. Not kept.
-- Fix: not made yet. The preamplifier needs an output level that does not
-  hang on a difference of currents, and the schematic the finger counts that
-  are drawn.
+  Drawing the schematic's finger counts made the core 481 um wide and left
+  9 and 10 codes wrong at tt and ff_hot.
+- Fix: PMOS loads whose gates take the mid-point of the outputs through two
+  180 kohm rppd, so the output common mode is VDD less the loads' Vsg
+  whatever the tails carry, and the schematic now holds the finger counts
+  that are drawn (one-finger tails). The strobe moved from 28 to 42 kohm
+  on the PQ delay, 5.8 ns after PH2 at tt (4.5 at ff_hot, 8.1 at ss_cold),
+  so the higher-gain preamplifiers have settled when the latches fire.
+  The extracted core then read 1.75, 1.95 and 0.74% with no code wrong at
+  tt and ss_cold and one at ff_hot (W = -0.11 V decided 4).
+
+## Preamplifier kickback on the summing nodes
+
+- Seen: on the extracted core the sum W' peaked 2 to 3 ns into PH2 and
+  then drooped by about 3% (tt case W = 0.8 V: 203.1 mV at 3 ns, 200.3 mV
+  at the strobe, 196.8 mV at 15 ns), while the preamplifier outputs swung.
+  At ss_cold the droop at the strobe was 3.3%, and the X branch settled
+  later than the others, so alpha spread from 0.980 to 1.018 over the
+  corners and cases (a side run of `summing` in `signoff/core.toml` with the
+  preamplifier nodes saved, not kept).
+- Cause: the seven preamplifier input pairs (6/1 um) load W' with their
+  gate-drain overlap, so each output swing kicks charge back, and with
+  their gate-source capacitance, which the degenerated pair bootstraps by
+  an amount that depends on gm and on how hard each pair is driven. The
+  X branch's 1 and 2 um transmission gates also settle Cc slowly at ss_cold.
+- Fix: input pairs of 3/0.5 um (the same W/L and gm, a quarter of the gate
+  area, delvto sigma 3.2 mV), X-branch gates of 2 and 4 um, Cc of 77 fF
+  (72 fF in the X branch) and the deliberate Cp MIM raised from 7.6 to
+  83 fF, which also makes the device part of Cp a smaller share. The
+  extracted core reads 1.16, 0.54 and 0.68% with no code wrong.
 
 ## Schematic and extraction disagree on the summing gain (open)
 
