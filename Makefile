@@ -48,13 +48,16 @@ testmode: rtl benches/testmode_ramp.inc
 # Each block's shortest bench at the crossings of the ranges; outside CI.
 CROSSING_BENCHES := boost clkgen summing stability noise sampler
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim crossings/wursa.toml $$bench --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 		grep "^$$bench " build/crossings/$$bench.log || { echo "$$bench printed no figures" >&2; exit 1; }; \
 	done
+	$(SIGNOFF) sim crossings/core.toml summing --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+		--out build/crossings/core_summing > build/crossings/core_summing.log 2>&1
+	@grep "^summing " build/crossings/core_summing.log || { echo "the extracted core printed no figures" >&2; exit 1; }
 
 # TESTS
 pytest:

@@ -212,6 +212,12 @@ modulator), at about 3.8 Newton iterations a point, and a quarter of the
 points are rejected by the truncation error. Neither `xtrtol=7` (8% fewer
 points) nor taking the d_cosim instance out changed this much.
 
+Simulator settings do not close the gap. On 3.05 us cuts at tt, xtrtol 7
+saved 8% of the Newton iterations, chgtol of 3e-14 22% and `method=trap`
+with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
+cuts that the unchanged decks finished (see the failure notes), so the decks
+keep their settings.
+
 `.ci/run` on a clean clone took 62.9 min on eight cores, set by the tt and
 ff_hot modulator corners, against the 45 minutes set. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
@@ -234,5 +240,5 @@ test-mode sample.
 | `wursa/` | device tables and the measurement code (raw-file reader, SNDR and SFDR, transition finder, cycle records) |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
-| `crossings/` | the configuration of the crossings, outside CI |
+| `crossings/` | the configurations of the crossings (the blocks' schematics, and the extracted core), outside CI |
 | `doc/` | the design review table, the design failures, the crossings and the layout picture |

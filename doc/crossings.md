@@ -4,9 +4,10 @@ The locked corners pair slow transistors with a cold, low supply and fast
 transistors with a hot, high supply. We also run each block's shortest
 bench where the ranges cross: fast and hot at the low supply, and the
 passives against the transistors. `make crossings` runs them from
-`crossings/wursa.toml`, outside CI. All figures below are schematic, and
-the `summing` ones are of the core before Cc was resized from its
-extraction. The crossings have not been run again since.
+`crossings/wursa.toml`, outside CI. All figures below are schematic. The
+`summing` and `clkgen` rows are of the present core and strobe delay. The
+other rows are of the circuit before the preamplifier change, which they do
+not contain, and have not been run again.
 
 | corner | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -23,10 +24,12 @@ extraction. The crossings have not been run again since.
 | `boost`, gate-source voltage at VCM (fraction of VDD) | 0.916 | 0.887 | 0.897 | 0.911 |
 | `boost`, gate-source voltage 0.2 V below VCM | 1.19 V | 1.16 V | 1.17 V | 1.40 V |
 | `clkgen`, non-overlap | 2.52 ns | 1.42 ns | 1.77 ns | 2.16 ns |
-| `clkgen`, PQ after PH2 | 5.89 ns | 3.48 ns | 4.40 ns | 4.45 ns |
-| `clkgen`, PH2D after PH2 | 14.05 ns | 8.88 ns | 10.10 ns | 12.07 ns |
-| `summing`, alpha_err_pct (limit 1.5) | 0.57 | **2.98** | **stopped** | 1.29 |
-| `summing`, code_errors | 0 | 0 | stopped | 0 |
+| `clkgen`, PQ after PH2 | 8.15 ns | 4.90 ns | 6.00 ns | 6.42 ns |
+| `clkgen`, PH2D after PH2 | 14.04 ns | 8.87 ns | 10.09 ns | 12.06 ns |
+| `summing`, alpha_err_pct (limit 1.5) | 1.30 | 1.36 | **1.52** | **2.79** |
+| `summing`, code_errors | 0 | 0 | 0 | 0 |
+| `summing` on the extracted core, alpha_err_pct (limit 1.5) | 0.53 | 0.73 | **2.27** | **1.82** |
+| `summing` on the extracted core, code_errors | 0 | 0 | 0 | 0 |
 | `stability`, ota1 and ota2 PM | 71.5, 81.1 deg | 71.8, 82.3 deg | 68.1, 80.1 deg | 74.9, 83.0 deg |
 | `stability`, ota1 and ota2 CM PM | 102.8, 95.2 deg | 108.3, 97.3 deg | 104.3, 95.8 deg | 104.3, 95.7 deg |
 | `stability`, ota1 and ota2 DC gain | 63.2, 55.0 dB | **54.2**, 48.7 dB | 63.0, 54.5 dB | **58.8**, 52.6 dB |
@@ -35,12 +38,13 @@ extraction. The crossings have not been run again since.
 
 ## Failures
 
-- `summing` at ff_hot_low reads alpha 2.98% off, twice the limit, with
-  every code right. Its boosted gates reach 1.54 and 1.49 V. The cause is
-  not analysed yet.
-- `summing` at ss_bcs stopped with "timestep too small" at 3.62 us,
-  "trouble with node vrefp", the same failure the deck's 0.5 ns step and
-  reference decoupling mend at ss_cold.
+- `summing` misses the limit where the capacitors and the transistors
+  cross, with every code right: the extracted core reads 2.27% at ss_bcs and
+  1.82% at ff_wcs (`crossings/core.toml`), the schematic 1.52 and 2.79%.
+  Cs, Cc and the deliberate part of Cp follow the capacitor corner
+  together, but the preamplifier gates and switch junctions in Cp follow
+  the transistors, so the two drift apart there. The cause is not analysed
+  further yet.
 - ota1's DC gain falls to 54.2 dB at ff_hot_low and 58.8 dB at ff_wcs,
   below the 60 dB aimed at. The cause is not analysed yet.
 

@@ -422,3 +422,42 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   let the ss_cold modulator run to 4 us and test-mode samples 1 and 3 past
   the ramp, but stopped sample 2 in the ramp at 0.597 us, where it had run
   to 4.62 us before.
+- After the preamplifier change the ss_cold modulator cut stopped in the
+  ramp at 0.667 us, with VDD at 0.72 V. Each StrongARM latch then has PQ
+  high and equal inputs, because clkgen wakes with CLK low and the
+  preamplifiers are not yet biased, so all seven sit near their balanced
+  point and resolve as VDD rises. A bench clock that follows the supply
+  high during the ramp, which holds every latch in reset, let that cut run
+  to 3.05 us, but test-mode sample 1 at ss_cold then stopped at 0.698 us.
+  A 0.2 us ramp also let the modulator cut through. Neither was kept.
+- A study of simulator settings on 3.05 us cuts (tt for speed, the ss_cold
+  modulator and test-mode samples 1 and 3 for stops) found 18 of 19 stopped
+  runs printing "singular matrix" about six times before the step fell to
+  2.5e-21 s, most with rppd voltages beyond the model's limits, and none of
+  the 40 runs that ended printing either. The stops follow a Newton step
+  that diverges at a fast event and is retried from the diverged values:
+  every setting that lengthens the steps at events (xtrtol 6 and 7,
+  chgtol, `method=trap`, a longer step cap) brought stops earlier, and the
+  unchanged decks also stop test-mode sample 1 at 3.84 us on a 6.9 us cut.
+
+## Simulation time over budget (open)
+
+- Seen: the modulator takes about 60 min a corner and a test-mode sample
+  about 35 min, against 30 and 12 min, and the whole CI about 63 min on
+  8 cores. A 3.05 us test-mode cut at tt took 212 s for 7503 accepted and
+  2571 rejected points (about 660 a cycle) and 36897 Newton iterations,
+  of which matrix load took 190 s (ngspice `rusage`).
+- Cause: about 800 PSP transistors evaluated at every iteration, and
+  about 200 points in each of the two clock-edge windows of a cycle, at
+  steps near 10 ps.
+- Tried (same cuts, codes and V1, V2 at every cycle end against the
+  unchanged decks): xtrtol 6 and 7 cut iterations by 4 and 8%, chgtol of
+  3e-14 by 22% with V2 up to 40 uV off, `method=trap` with xtrtol 7 by 25%
+  with the same codes. Each of them stopped ss_cold cuts that the unchanged
+  decks finished, and chgtol of 1e-13 or more with breakpoints on the edges
+  changed the codes. Splitting the test-mode staircase into parallel
+  decks gave the same decisions at tt but saves no CPU time, so it cannot
+  shorten the whole CI. The extracted core made the test-mode cut 36%
+  slower (289 s).
+- Fix: none yet. The decks keep `reltol=1e-4`, gear, KLU and `xtrtol=5`,
+  and the modulator's configuration keeps the core's schematic.
