@@ -166,7 +166,9 @@ started from and the run that now covers it.
      - serious
      - ``set xtrtol`` and KLU in the long decks, points per cycle counted, progress
        printed by ``make sim-typ``. Registering the averaging outputs once a cycle
-       is not done, because the logic has only the PH1 clock.
+       is not done, because the logic has only the PH1 clock. Other simulator
+       settings were measured on cuts and none closes the gap without new stops,
+       so the time budget is still missed.
      - CI wall time and points per cycle in the README
    * - R17
      - The noise, stability and sampler benches reached their operating point only
@@ -182,7 +184,7 @@ started from and the run that now covers it.
        threshold).
      - minor
      - Cases at least 0.25 LSB from every threshold, both signs, and a count of
-       wrong codes.
+       wrong codes. The bench names each wrong case and prints each pair's gain.
      - ``summing`` (``code_errors``)
    * - R19
      - At ff_hot the first OTA's large input pair adds about 9 uV by itself.

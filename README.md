@@ -59,30 +59,30 @@ listed, with their reasons, in `signoff/pending`.
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
 | function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3757 | schematic | `modulator` |
-| power (mW) | 1.7 at tt | 0.547 | | | schematic | `modulator` |
+| power (mW) | 1.7 at tt | 0.588 | | | schematic | `modulator` |
 | startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
 | summing_gain_error (%) | 1.5 | 1.16 | 0.54 | 0.68 | extracted core | `summing` in `signoff/core.toml` |
 | summing_gain_error (%) | 1.5 | 2.10 | 1.30 | 1.77 | schematic | `summing` |
 | summing_gain_variation (%, stretch) | 0.2 | 1.40 | 1.20 | 1.86 | schematic | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.36, 0.35, 0.36 | stopped, stopped, stopped | 0.43, stopped, 0.58 | schematic | `testmode` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.46, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 103.4 | 102.8 | 105.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
 | ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
-| sampler_sfdr (dB, stretch) | 80 | 109.4 | 102.8 | 103.1 | schematic | `sampler` |
+| sampler_sfdr (dB, stretch) | 80 | 106.3 | 103.1 | 102.7 | schematic | `sampler` |
 | boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
 | boost_gate_source (of VDD) | 1.0 | 0.906 | 0.916 | 0.892 | schematic | `boost` |
 | model_sndr, model_agreement | | not built | | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the ss_cold modulator at 0.714 us in the supply ramp,
-test mode at ss_cold at 0.621, 4.62 and 0.625 us, and ff_hot sample 2 at
-14.3 us. The test-mode misses that ran through are ff_hot samples 1 and 3
-at 0.43 and 0.58 LSB, both at comparator j = 1, whose threshold at ff_hot
-sits inward of -3 D.
+the failure notes): the ss_cold modulator at 0.667 us in the supply ramp,
+test mode at ss_cold at 12.04, 2.48 and 5.20 us, and ff_hot sample 2 at
+17.2 us. Every test-mode run that ended is within the limit and finds all
+seven transitions. The worst, tt sample 2 at 0.46 LSB, is at output T2,
+above the 0.35 LSB aimed at.
 
 The summing row is met by the extracted core at every corner with no code
 decided wrong. The schematic reads about 1% higher, because Cc is sized on
@@ -197,10 +197,10 @@ shows while it runs.
 
 | run | points a cycle | wall time, one thread, eight runs side by side |
 |---|---|---|
-| `modulator`, tt (221 cycles) | 639 | 60.0 min |
-| `modulator`, ff_hot (221 cycles) | 611 | 59.7 min |
-| `testmode`, tt sample 1 (118 cycles) | 644 | 35.2 min |
-| `testmode`, ff_hot sample 1 (118 cycles) | 621 | 33.9 min |
+| `modulator`, tt (221 cycles) | 658 | 67 min |
+| `modulator`, ff_hot (221 cycles) | 638 | 65 min |
+| `testmode`, tt sample 1 (118 cycles) | 649 | 36 min |
+| `testmode`, ff_hot sample 1 (118 cycles) | 624 | 35 min |
 | first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
 
 About 450 of the 600 points of a modulator cycle fall in the first 10 ns
@@ -218,7 +218,7 @@ with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
 cuts that the unchanged decks finished (see the failure notes), so the decks
 keep their settings.
 
-`.ci/run` on a clean clone took 62.9 min on eight cores, set by the tt and
+`.ci/run` on a clean clone took 77 min on eight cores, set by the tt and
 ff_hot modulator corners, against the 45 minutes set. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic

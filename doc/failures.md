@@ -443,7 +443,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 ## Simulation time over budget (open)
 
 - Seen: the modulator takes about 60 min a corner and a test-mode sample
-  about 35 min, against 30 and 12 min, and the whole CI about 63 min on
+  about 35 min, against 30 and 12 min, and the whole CI 77 min on
   8 cores. A 3.05 us test-mode cut at tt took 212 s for 7503 accepted and
   2571 rejected points (about 660 a cycle) and 36897 Newton iterations,
   of which matrix load took 190 s (ngspice `rusage`).
