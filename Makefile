@@ -63,9 +63,19 @@ crossings: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run the configurations side by side, because the modulator's corners set
+# the wall time and the core's checks fit beside them; each keeps its own log.
 test: all benches/testmode_ramp.inc pytest logic-tb layout
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+		log=build/logs/$$(basename $$config .toml).log; \
+		echo "signoff run $$config > $$log"; \
+		$(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # LAYOUT
 LAYOUT_PYTHON ?= $(PYTHON)
