@@ -175,8 +175,8 @@ xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
 xcpp wp VSS cap_cmim w=7.4u l=7.4u                    $ 83 fF, trims 4Cc - Cp to alpha of 1 on the extracted core
 xcpn wn VSS cap_cmim w=7.4u l=7.4u
-cwp wp VSS 67f                                         $ wire estimate, Cs plates, branch channel and seven preamp taps
-cwn wn VSS 65f                                         $ wire estimate, as cwp
+cwp wp VSS 73f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
+cwn wn VSS 75f                                         $ wire estimate, as cwp
 cww wp wn 15f                                          $ wire estimate, the two summing tracks
 cwpg wp g2 3.1f                                        $ wire estimate, summing track beside the boosted gate
 cwng wn g2 5.4f                                        $ wire estimate, as cwpg

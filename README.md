@@ -63,8 +63,8 @@ listed, with their reasons, in `signoff/pending`.
 | startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
 | summing_gain_error (%) | 1.5 | 1.16 | 0.54 | 0.68 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_error (%) | 1.5 | 2.10 | 1.30 | 1.77 | schematic | `summing` |
-| summing_gain_variation (%, stretch) | 0.2 | 1.40 | 1.20 | 1.86 | schematic | `summing` |
+| summing_gain_error (%) | 1.5 | 1.77 | 0.99 | 1.40 | schematic | `summing` (signoff sim, three corners) |
+| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.20 | 1.85 | schematic | `summing` (signoff sim, three corners) |
 | testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.46, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |

@@ -368,6 +368,13 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   4.7 fF to the other. With all of the 118 and 124 fF to ground a side run
   of the schematic at tt read 2.57% instead of 4.72%, still high; the
   drawn one-finger tails (see above) also differ.
+- Tried: with the present layout the estimates of the schematic held 123.6
+  and 125.6 fF on wp and wn against the extraction's 129.6 and 135.8 fF,
+  the rest being couplings under 0.5 fF each. Adding the 6 and 10 fF to
+  cwp and cwn moved the schematic's summing bench (wursa.toml) from 2.10,
+  1.30 and 1.77% to 1.77, 0.99 and 1.40% at tt, ss_cold and ff_hot, with
+  no code wrong; the extraction reads 1.16, 0.54 and 0.68%. The estimates
+  keep the extraction's totals.
 - Fix: not made yet. Cc is set for the extracted core.
 
 ## Whole-IP runs stop with "timestep too small"
@@ -459,5 +466,19 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   decks gave the same decisions at tt but saves no CPU time, so it cannot
   shorten the whole CI. The extracted core made the test-mode cut 36%
   slower (289 s).
+- Tried again on a 15-cycle cut of the tt modulator, five runs side by
+  side (same codes at every cycle end against the unchanged deck): the
+  unchanged deck took 287 s for 10607 accepted and 3565 rejected points
+  and 52408 Newton iterations (matrix load 262 s); a 10 ns `.tran` step
+  275 s; `xtrtol=7` 274 s; `xtrtol=10` 277 s with 18% fewer points but
+  V2 52 uV off; `vntol=1e-5` 308 s; `abstol=1e-10` 288 s; the averaging
+  logic clocked on PQ instead of PH1, so that its outputs move once a
+  cycle, 284 s; `reltol=3e-4` stopped at 3.06 us. Over two saved cycles,
+  the nodes that move most at the shortest steps are the boost cells'
+  gates, the clock drivers and the DAC's gating cells: the steps follow
+  the sequence of gate edges at the clock edges, PH1E, PH1, PH2, PQ and
+  PH2D, about 30 points an edge.
 - Fix: none yet. The decks keep `reltol=1e-4`, gear, KLU and `xtrtol=5`,
-  and the modulator's configuration keeps the core's schematic.
+  and the modulator's configuration keeps the core's schematic. `make
+  test` runs the two configurations side by side, so the core's checks
+  no longer add to the modulator's wall time.
