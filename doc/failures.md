@@ -446,6 +446,14 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   every setting that lengthens the steps at events (xtrtol 6 and 7,
   chgtol, `method=trap`, a longer step cap) brought stops earlier, and the
   unchanged decks also stop test-mode sample 1 at 3.84 us on a 6.9 us cut.
+- Two more settings on the long decks, each moved the stops again. Sparse
+  1.3 in place of KLU (about 10% slower) took the ss_cold modulator cut
+  through the ramp and to its end at 3.9 us, but stopped test-mode sample 1
+  at ss_cold at 1.50 us and sample 1 at ff_hot, which ends with KLU, at
+  3.34 us. `rshunt=1e12` with KLU took the ss_cold modulator cut through
+  the ramp and stopped it at 3.05 us. The kit's PSP source has no `$limit`,
+  so no Newton step on these transistors is limited, which fits the
+  divergence at fast events.
 
 ## Simulation time over budget (open)
 
