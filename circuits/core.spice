@@ -173,8 +173,8 @@ xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF o
 xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=7.4u l=7.4u                    $ 83 fF, trims 4Cc - Cp to alpha of 1 on the extracted core
-xcpn wn VSS cap_cmim w=7.4u l=7.4u
+xcpp wp VSS cap_cmim w=7.95u l=7.95u                  $ 96 fF, centres the gain error of the extracted core and the schematic
+xcpn wn VSS cap_cmim w=7.95u l=7.95u
 cwp wp VSS 73f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
 cwn wn VSS 75f                                         $ wire estimate, as cwp
 cww wp wn 15f                                          $ wire estimate, the two summing tracks
