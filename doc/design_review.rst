@@ -81,9 +81,11 @@ now, or the pending row that waits for the step that brings it.
      - 4Cc aimed at about 1.04 Cp, part of Cp a deliberate cap_cmim, Cc resized
        from the extracted Cp. The preamplifier input pairs were cut to a quarter
        of their gate area, because their bootstrapped gate capacitance moved Cp
-       with gm and drive, and the deliberate MIM now carries 83 fF of Cp a side.
+       with gm and drive, and the deliberate MIM now carries 96 fF of Cp a side,
+       which centres the gain error of the extracted core and the schematic.
      - ``summing_gain_error`` at every corner on the extracted core (``summing``
-       in ``signoff/core.toml``)
+       in ``signoff/core.toml``) and on the schematic (``summing`` in
+       ``signoff/wursa.toml``)
    * - R10
      - In .ac and .noise floating capacitor nodes take their bias from the kit's gate
        current.

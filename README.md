@@ -62,9 +62,9 @@ listed, with their reasons, in `signoff/pending`.
 | power (mW) | 1.7 at tt | 0.588 | | | schematic | `modulator` |
 | startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 1.16 | 0.54 | 0.68 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_error (%) | 1.5 | 1.77 | 0.99 | 1.40 | schematic | `summing` (signoff sim, three corners) |
-| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.20 | 1.85 | schematic | `summing` (signoff sim, three corners) |
+| summing_gain_error (%) | 1.5 | 0.63 | 1.02 | 1.10 | extracted core | `summing` in `signoff/core.toml` (signoff sim, three corners) |
+| summing_gain_error (%) | 1.5 | 1.24 | 0.73 | 0.96 | schematic | `summing` (signoff sim, three corners) |
+| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.19 | 1.84 | schematic | `summing` (signoff sim, three corners) |
 | testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.46, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
@@ -84,13 +84,16 @@ test mode at ss_cold at 12.04, 2.48 and 5.20 us, and ff_hot sample 2 at
 seven transitions. The worst, tt sample 2 at 0.46 LSB, is at output T2,
 above the 0.35 LSB aimed at.
 
-The summing row is met by the extracted core at every corner with no code
-decided wrong. The schematic reads about 1% higher, because Cc is sized on
-the extraction and the schematic's wire estimates do not hold all of the
-extraction's couplings. The modulator's configuration simulates the
+The summing row is met by the extracted core and by the schematic at every
+corner with no code decided wrong. The schematic's gain still reads 0.5 to
+0.6% above the extraction's with the extracted wiring as its estimates, so
+the deliberate part of Cp (96 fF a side) centres the two: the worst case is
+the schematic at tt, 1.24%. The modulator's configuration simulates the
 schematic until the extracted core fits the time budget of the whole-IP
-runs, so its summing row and the planted `cc_same_side` fault, judged on
-the same row, are pending.
+runs. The planted fault `cc_same_side` (each Cc returned to its own side's
+input in PH1) reads 35.0, 35.5 and 36.5% with 14 codes wrong on a patched
+copy (signoff sim of `summing`, schematic), and `signoff run` judges it on
+the same row.
 
 Other block figures from the same runs:
 
@@ -138,10 +141,10 @@ free track on either side of their own.
 |---|---|---|
 | size | 390.9 by 344.0 um (1.345e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
-| Cs, Cc, Cp extracted against drawn | 438.94, 77.21 (71.97 in the X branch), 83.32 fF against 436.22, 76.75 (71.48), 83.32 fF in the schematic, within 0.7% | `make extract` |
-| wiring on the summing nodes wp, wn | 129.6, 135.8 fF, 15.4 fF of it between them | `make extract` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 77.21 (71.97 in the X branch), 96.08 fF against 436.22, 76.75 (71.48), 96.08 fF in the schematic, within 0.7% | `make extract` |
+| wiring on the summing nodes wp, wn | 130.0, 136.2 fF, 15.4 fF of it between them | `make extract` |
 | wiring on the boosted gates g1, g2 | 97.6, 97.2 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 1.16, 0.54, 0.68% with no code wrong | `signoff sim signoff/core.toml summing` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.63, 1.02, 1.10% with no code wrong | `signoff sim signoff/core.toml summing` |
 | planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the preamplifier

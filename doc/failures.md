@@ -352,7 +352,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   83 fF, which also makes the device part of Cp a smaller share. The
   extracted core reads 1.16, 0.54 and 0.68% with no code wrong.
 
-## Schematic and extraction disagree on the summing gain (open)
+## Schematic and extraction disagree on the summing gain
 
 - Seen: with the extracted wiring as its estimates, the schematic reads
   4.7, 4.7 and 3.2% gain error at tt, ss_cold and ff_hot, all high, and
@@ -375,7 +375,11 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   1.30 and 1.77% to 1.77, 0.99 and 1.40% at tt, ss_cold and ff_hot, with
   no code wrong; the extraction reads 1.16, 0.54 and 0.68%. The estimates
   keep the extraction's totals.
-- Fix: not made yet. Cc is set for the extracted core.
+- Fix: the cause of the remaining 0.5 to 0.6% is not found. The deliberate
+  Cp MIM went from 83 to 96 fF a side, which lowers both gains by about
+  0.5% and centres them: the schematic reads 1.24, 0.73 and 0.96% and the
+  extracted core 0.63, 1.02 and 1.10% at tt, ss_cold and ff_hot (signoff
+  sim of `summing` in each configuration), with no code wrong.
 
 ## Whole-IP runs stop with "timestep too small"
 
