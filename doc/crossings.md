@@ -4,8 +4,9 @@ The locked corners pair slow transistors with a cold, low supply and fast
 transistors with a hot, high supply. We also run each block's shortest
 bench where the ranges cross: fast and hot at the low supply, and the
 passives against the transistors. `make crossings` runs them from
-`crossings/wursa.toml`, outside CI. All figures below are schematic. The
-`summing` and `clkgen` rows are of the present core and strobe delay. The
+`crossings/wursa.toml`, outside CI. All figures below are schematic unless
+a row says extracted. The `summing` rows are of the present core (deliberate
+Cp of 96 fF a side) and the `clkgen` rows of the present strobe delay. The
 other rows are of the circuit before the preamplifier change, which they do
 not contain, and have not been run again.
 
@@ -26,9 +27,9 @@ not contain, and have not been run again.
 | `clkgen`, non-overlap | 2.52 ns | 1.42 ns | 1.77 ns | 2.16 ns |
 | `clkgen`, PQ after PH2 | 8.15 ns | 4.90 ns | 6.00 ns | 6.42 ns |
 | `clkgen`, PH2D after PH2 | 14.04 ns | 8.87 ns | 10.09 ns | 12.06 ns |
-| `summing`, alpha_err_pct (limit 1.5) | 1.30 | 1.36 | **1.52** | **2.79** |
+| `summing`, alpha_err_pct (limit 1.5) | 0.73 | 1.08 | **2.38** | **1.94** |
 | `summing`, code_errors | 0 | 0 | 0 | 0 |
-| `summing` on the extracted core, alpha_err_pct (limit 1.5) | 0.53 | 0.73 | **2.27** | **1.82** |
+| `summing` on the extracted core, alpha_err_pct (limit 1.5) | 1.02 | 1.24 | **2.78** | 1.28 |
 | `summing` on the extracted core, code_errors | 0 | 0 | 0 | 0 |
 | `stability`, ota1 and ota2 PM | 71.5, 81.1 deg | 71.8, 82.3 deg | 68.1, 80.1 deg | 74.9, 83.0 deg |
 | `stability`, ota1 and ota2 CM PM | 102.8, 95.2 deg | 108.3, 97.3 deg | 104.3, 95.8 deg | 104.3, 95.7 deg |
@@ -38,13 +39,20 @@ not contain, and have not been run again.
 
 ## Failures
 
-- `summing` misses the limit where the capacitors and the transistors
-  cross, with every code right: the extracted core reads 2.27% at ss_bcs and
-  1.82% at ff_wcs (`crossings/core.toml`), the schematic 1.52 and 2.79%.
-  Cs, Cc and the deliberate part of Cp follow the capacitor corner
-  together, but the preamplifier gates and switch junctions in Cp follow
-  the transistors, so the two drift apart there. The cause is not analysed
-  further yet.
+- `summing` misses the limit at ss_bcs, with every code right: the
+  extracted core reads 2.78% (`crossings/core.toml`) and the schematic
+  2.38%, and the schematic also misses at ff_wcs with 1.94%. The mean
+  gain of the schematic is 0.985 at ss_bcs and 1.013 at ff_wcs. Cs, Cc and
+  the MIM part of Cp scale together with the capacitor corner, by 0.9 at
+  bcs and 1.1 at wcs, while the wiring, junction and gate part of Cp does
+  not, so the numerator of the gain error, 4Cc - Cp, moves by the change
+  of that scale times the fixed part. At ss the mean gain falls by 1.54%
+  from ss_cold (wcs) to ss_bcs, which puts the fixed part near 145 fF a
+  side of the 1.9 pF summing node. Before the deliberate Cp MIM was raised
+  to 96 fF the extracted core read 2.27 and 1.82%. The mend is
+  a part of Cc that does not follow the MIM corner, for instance metal
+  fringe capacitance sized to a quarter of the wiring part of Cp, so that
+  each part of 4Cc tracks its own part of Cp; it is not drawn yet.
 - ota1's DC gain falls to 54.2 dB at ff_hot_low and 58.8 dB at ff_wcs,
   below the 60 dB aimed at. The cause is not analysed yet.
 

@@ -458,6 +458,16 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   the ramp and stopped it at 3.05 us. The kit's PSP source has no `$limit`,
   so no Newton step on these transistors is limited, which fits the
   divergence at fast events.
+- A diagnostic, not a design: the kit's cap_cmim is a 55 mohm resistor in
+  series with its capacitor, a conductance of 18 S on each plate. With the
+  present decks (Cp of 96 fF) the unchanged cuts stop test-mode sample 1
+  at ss_cold at 0.715 us, the ff_hot modulator at 2.37 us and the ss_cold
+  modulator at 4.81 us, each at the same time on a rerun. With every MIM
+  replaced by the bare kit capacitor model the first two ran through, but
+  the ss_cold modulator stopped in the same cycle (4.83 us); with only the
+  MIMs outside the core replaced, test-mode sample 2 at ss_cold stopped at
+  1.50 us, where the unchanged deck runs on. The series resistors are not
+  the cause either, and the product keeps cap_cmim.
 
 ## Simulation time over budget (open)
 
