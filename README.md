@@ -53,19 +53,20 @@ as slow again (see the simulation time).
 The figures below come from the whole `signoff run signoff/wursa.toml` of
 `.ci/run` on a clean clone (schematic, three corners, three mismatch
 samples for test mode), and the extracted core's from
-`signoff run signoff/core.toml` in the same run. Rows that are not met are
-listed, with their reasons, in `signoff/pending`.
+`signoff run signoff/core.toml` in the same run, unless the run column
+names a `signoff sim`. Rows that are not met are listed, with their
+reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3757 | schematic | `modulator` |
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | stopped | schematic | `modulator` |
 | power (mW) | 1.7 at tt | 0.588 | | | schematic | `modulator` |
-| startup (cycles) | 20 | 6 | stopped | 8 | schematic | `modulator` |
+| startup (cycles) | 20 | 6 | stopped | stopped | schematic | `modulator` |
 | in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.63 | 1.02 | 1.10 | extracted core | `summing` in `signoff/core.toml` (signoff sim, three corners) |
-| summing_gain_error (%) | 1.5 | 1.24 | 0.73 | 0.96 | schematic | `summing` (signoff sim, three corners) |
-| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.19 | 1.84 | schematic | `summing` (signoff sim, three corners) |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.46, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
+| summing_gain_error (%) | 1.5 | 0.63 | 1.02 | 1.10 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_error (%) | 1.5 | 1.24 | 0.73 | 0.96 | schematic | `summing` |
+| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.19 | 1.84 | schematic | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.39, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
 | ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 103.4 | 102.8 | 105.4 | schematic | `stability` |
@@ -78,11 +79,14 @@ listed, with their reasons, in `signoff/pending`.
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the ss_cold modulator at 0.667 us in the supply ramp,
-test mode at ss_cold at 12.04, 2.48 and 5.20 us, and ff_hot sample 2 at
-17.2 us. Every test-mode run that ended is within the limit and finds all
-seven transitions. The worst, tt sample 2 at 0.46 LSB, is at output T2,
-above the 0.35 LSB aimed at.
+the failure notes): the modulator at ss_cold at 4.81 us and at ff_hot at
+2.37 us, test mode at ss_cold at 0.715, 3.45 and 11.85 us, and ff_hot
+sample 2 at 4.71 us. Each stop falls at the same time when the deck is run
+again, but moves with any change of the circuit or the settings: before
+the deliberate Cp MIM was raised, the ff_hot modulator ran through and the
+ss_cold modulator stopped in the supply ramp. Every test-mode run that
+ended is within the limit and finds all seven transitions. The worst, tt
+sample 2 at 0.39 LSB, is above the 0.35 LSB aimed at.
 
 The summing row is met by the extracted core and by the schematic at every
 corner with no code decided wrong. The schematic's gain still reads 0.5 to
@@ -190,7 +194,7 @@ core first. Other targets:
 
 ## Simulation time
 
-The whole modulator has 801 MOS devices, 70 rppd resistors and 77 cap_cmim
+The whole modulator has 799 MOS devices, 70 rppd resistors and 76 cap_cmim
 capacitors. Its time points per clock cycle set the cost of the two long
 benches, so we count them on every change of the benches. The long decks
 set `xtrtol=5` and KLU (a whole run with `xtrtol=7` stopped nine of the
@@ -198,12 +202,12 @@ twelve long runs with "timestep too small", against five at `xtrtol=5`),
 and the averaging logic prints every tenth cycle, which `make sim-typ`
 shows while it runs.
 
-| run | points a cycle | wall time, one thread, eight runs side by side |
+| run (clean-clone `.ci/run` unless marked) | points a cycle after settling | wall time, one thread |
 |---|---|---|
-| `modulator`, tt (221 cycles) | 658 | 67 min |
-| `modulator`, ff_hot (221 cycles) | 638 | 65 min |
-| `testmode`, tt sample 1 (118 cycles) | 649 | 36 min |
-| `testmode`, ff_hot sample 1 (118 cycles) | 624 | 35 min |
+| `modulator`, tt (221 cycles) | 657 | 65 min |
+| `testmode`, tt samples 1, 2, 3 (118 cycles) | 645, 646, 645 | 37, 37, 36 min |
+| `testmode`, ff_hot samples 1, 3 (118 cycles) | 621, 618 | 33, 32 min |
+| earlier run: `modulator`, ff_hot (221 cycles) | 638 | 65 min |
 | first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
 
 About 450 of the 600 points of a modulator cycle fall in the first 10 ns
@@ -221,8 +225,12 @@ with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
 cuts that the unchanged decks finished (see the failure notes), so the decks
 keep their settings.
 
-`.ci/run` on a clean clone took 77 min on eight cores, set by the tt and
-ff_hot modulator corners, against the 45 minutes set. With the extracted
+`.ci/run` on a clean clone took 68 min on eight cores (4086 s), against
+the 45 minutes set, with the two configurations run side by side. The tt
+modulator corner, started first, set it; five of the twelve long runs
+stopped early and so cost less than a whole run would. The run before,
+with the configurations one after the other and four long runs stopped,
+took 77 min. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic
 (11,267 points against 9,775, and the device evaluation half as long
