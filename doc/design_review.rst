@@ -167,10 +167,11 @@ started from and the run that now covers it.
      - CI took 64.6 min on 8 cores, and ngspice lowers trtol to 1 with d_cosim.
      - serious
      - ``set xtrtol`` and KLU in the long decks, points per cycle counted, progress
-       printed by ``make sim-typ``. Registering the averaging outputs once a cycle
-       is not done, because the logic has only the PH1 clock. Other simulator
+       printed by ``make sim-typ``, and the two configurations run side by side
+       by ``make test``. Clocking the averaging logic on PQ, so that its outputs
+       move once a cycle, saved 1% on a cut and is not done. Other simulator
        settings were measured on cuts and none closes the gap without new stops,
-       so the time budget is still missed.
+       so the time budget is still missed (68 min).
      - CI wall time and points per cycle in the README
    * - R17
      - The noise, stability and sampler benches reached their operating point only

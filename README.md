@@ -229,7 +229,7 @@ keep their settings.
 the 45 minutes set, with the two configurations run side by side. The tt
 modulator corner, started first, set it; five of the twelve long runs
 stopped early and so cost less than a whole run would. The run before,
-with the configurations one after the other and four long runs stopped,
+with the configurations one after the other and five long runs stopped,
 took 77 min. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic
