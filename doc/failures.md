@@ -468,6 +468,14 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   MIMs outside the core replaced, test-mode sample 2 at ss_cold stopped at
   1.50 us, where the unchanged deck runs on. The series resistors are not
   the cause either, and the product keeps cap_cmim.
+- Where the present stops sit (every node saved over the last 0.1 us of
+  each cut): the ff_hot modulator stops 0.15 ns into a rising CLK edge,
+  after a 1.9 ns step onto the edge and two of 50 and 100 ps; the ss_cold
+  modulator while ph1_late decays through the threshold of the PH2 gate,
+  at steps near 290 ps, with ph2_n at 0.49 V. In both the last accepted
+  points are ordinary, and steps down to 2.5e-21 s then fail, so the
+  Newton iteration no longer converges from where it starts, whatever the
+  step. Both sit at the first gates of clkgen.
 
 ## Simulation time over budget (open)
 
