@@ -177,7 +177,7 @@ Two commands do all the set-up and checking on a fresh machine:
 | command | does |
 |---|---|
 | `make sim-typ` | builds the averaging logic and runs the whole modulator at +0.3 V, 1.2 V and 27 C, then prints the mean output code |
-| `make test` | device tables, logic build, pytest, the logic testbench, the pending list, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | device tables, logic build, pytest, the logic testbench, the pending list, then `signoff run` whole on each configuration in `signoff/`, side by side, each into `build/logs/` and printed at the end |
 
 `.ci/run` installs what is missing and calls `make test`, which draws the
 core first. Other targets:
