@@ -478,7 +478,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   step. Both sit at the first gates of clkgen.
 - Two more diagnostics on the same cuts, not designs: with clkgen's five
   rppd as linear resistors of the same values, the ff_hot modulator ran
-  past 4.9 us (stopped by hand there) and test-mode samples 1 and 2 at
+  past 4.9 us, where the cut was ended, and test-mode samples 1 and 2 at
   ss_cold through their 4.1 us cuts, but the ss_cold modulator stopped in
   the supply ramp at 0.665 us; with the OTAs' four
   rppd as linear resistors, the ff_hot modulator and sample 2 ran through,
