@@ -96,8 +96,8 @@ the schematic at tt, 1.24%. The modulator's configuration simulates the
 schematic until the extracted core fits the time budget of the whole-IP
 runs. The planted fault `cc_same_side` (each Cc returned to its own side's
 input in PH1) reads 35.0, 35.5 and 36.5% with 14 codes wrong on a patched
-copy (signoff sim of `summing`, schematic), and `signoff run` judges it on
-the same row.
+copy (signoff sim of `summing`, schematic), and the clean-clone
+`signoff run` catches it on the same row.
 
 Other block figures from the same runs:
 
