@@ -171,7 +171,7 @@ started from and the run that now covers it.
        by ``make test``. Clocking the averaging logic on PQ, so that its outputs
        move once a cycle, saved 1% on a cut and is not done. Other simulator
        settings were measured on cuts and none closes the gap without new stops,
-       so the time budget is still missed (68 min).
+       so the time budget is still missed (59 min).
      - CI wall time and points per cycle in the README
    * - R17
      - The noise, stability and sampler benches reached their operating point only

@@ -204,9 +204,9 @@ shows while it runs.
 
 | run (clean-clone `.ci/run` unless marked) | points a cycle after settling | wall time, one thread |
 |---|---|---|
-| `modulator`, tt (221 cycles) | 657 | 65 min |
-| `testmode`, tt samples 1, 2, 3 (118 cycles) | 645, 646, 645 | 37, 37, 36 min |
-| `testmode`, ff_hot samples 1, 3 (118 cycles) | 621, 618 | 33, 32 min |
+| `modulator`, tt (221 cycles) | 657 | 55 min |
+| `testmode`, tt samples 1, 2, 3 (118 cycles) | 645, 646, 645 | 32, 32, 30 min |
+| `testmode`, ff_hot samples 1, 3 (118 cycles) | 621, 618 | 29, 27 min |
 | earlier run: `modulator`, ff_hot (221 cycles) | 638 | 65 min |
 | first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
 
@@ -225,12 +225,13 @@ with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
 cuts that the unchanged decks finished (see the failure notes), so the decks
 keep their settings.
 
-`.ci/run` on a clean clone took 68 min on eight cores (4086 s), against
+`.ci/run` on a clean clone took 59 min on eight cores (3510 s), against
 the 45 minutes set, with the two configurations run side by side. The tt
 modulator corner, started first, set it; five of the twelve long runs
-stopped early and so cost less than a whole run would. The run before,
-with the configurations one after the other and five long runs stopped,
-took 77 min. With the extracted
+stopped early and so cost less than a whole run would. A run of the same
+circuit with two other simulations on the machine for half of it took
+68 min, and the run before, with the configurations one after the other
+and five long runs stopped, 77 min. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic
 (11,267 points against 9,775, and the device evaluation half as long
