@@ -89,8 +89,8 @@ ended is within the limit and finds all seven transitions. The worst, tt
 sample 2 at 0.39 LSB, is above the 0.35 LSB aimed at.
 
 The summing row is met by the extracted core and by the schematic at every
-corner with no code decided wrong. The schematic's gain still reads 0.5 to
-0.6% above the extraction's with the extracted wiring as its estimates, so
+corner with no code decided wrong. The schematic's mean pair gain still reads 0.4
+to 0.5% above the extraction's with the extracted wiring as its estimates, so
 the deliberate part of Cp (96 fF a side) centres the two: the worst case is
 the schematic at tt, 1.24%. The modulator's configuration simulates the
 schematic until the extracted core fits the time budget of the whole-IP
@@ -227,7 +227,7 @@ keep their settings.
 
 `.ci/run` on a clean clone took 59 min on eight cores (3510 s), against
 the 45 minutes set, with the two configurations run side by side. The tt
-modulator corner, started first, set it; five of the twelve long runs
+modulator corner set it; five of the twelve long runs
 stopped early and so cost less than a whole run would. A run of the same
 circuit with two other simulations on the machine for half of it took
 68 min, and the run before, with the configurations one after the other

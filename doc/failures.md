@@ -375,7 +375,8 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   1.30 and 1.77% to 1.77, 0.99 and 1.40% at tt, ss_cold and ff_hot, with
   no code wrong; the extraction reads 1.16, 0.54 and 0.68%. The estimates
   keep the extraction's totals.
-- Fix: the cause of the remaining 0.5 to 0.6% is not found. The deliberate
+- Fix: the cause of the remaining 0.4 to 0.5% in the mean pair gain is
+  not found. The deliberate
   Cp MIM went from 83 to 96 fF a side, which lowers both gains by about
   0.5% and centres them: the schematic reads 1.24, 0.73 and 0.96% and the
   extracted core 0.63, 1.02 and 1.10% at tt, ss_cold and ff_hot (signoff
@@ -505,13 +506,14 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   shorten the whole CI. The extracted core made the test-mode cut 36%
   slower (289 s).
 - Tried again on a 15-cycle cut of the tt modulator, five runs side by
-  side (same codes at every cycle end against the unchanged deck): the
+  side (same codes at every cycle end against the unchanged deck, except
+  where said): the
   unchanged deck took 287 s for 10607 accepted and 3565 rejected points
   and 52408 Newton iterations (matrix load 262 s); a 10 ns `.tran` step
   275 s; `xtrtol=7` 274 s; `xtrtol=10` 277 s with 18% fewer points but
   V2 52 uV off; `vntol=1e-5` 308 s; `abstol=1e-10` 288 s; the averaging
   logic clocked on PQ instead of PH1, so that its outputs move once a
-  cycle, 284 s; `reltol=3e-4` stopped at 3.06 us. Over two saved cycles,
+  cycle, 284 s, with the codes a cycle later; `reltol=3e-4` stopped at 3.06 us. Over two saved cycles,
   the nodes that move most at the shortest steps are the boost cells'
   gates, the clock drivers and the DAC's gating cells: the steps follow
   the sequence of gate edges at the clock edges, PH1E, PH1, PH2, PQ and
