@@ -46,7 +46,7 @@ testmode: rtl benches/testmode_ramp.inc
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges; outside CI.
-CROSSING_BENCHES := boost clkgen summing stability noise sampler
+CROSSING_BENCHES := boost clkgen range comparator summing stability noise sampler
 
 crossings: rtl layout
 	@mkdir -p build/crossings
@@ -58,6 +58,9 @@ crossings: rtl layout
 	$(SIGNOFF) sim crossings/core.toml summing --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
 		--out build/crossings/core_summing > build/crossings/core_summing.log 2>&1
 	@grep "^summing " build/crossings/core_summing.log || { echo "the extracted core printed no figures" >&2; exit 1; }
+	$(SIGNOFF) sim crossings/core.toml comparator --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+		--out build/crossings/core_comparator > build/crossings/core_comparator.log 2>&1
+	@grep "^comparator " build/crossings/core_comparator.log || { echo "the extracted core printed no comparator figures" >&2; exit 1; }
 
 # TESTS
 pytest:

@@ -33,6 +33,7 @@ meas tran ph2_fall when v(ph2)=v(low) fall=1 td=585.9375n
 meas tran ph1_rise when v(ph1)=v(low) rise=1 td=585.9375n
 meas tran ph1e_rise when v(ph1e)=v(low) rise=1 td=585.9375n
 meas tran pq_rise when v(pq)=v(half) rise=1 td=585.9375n
+meas tran pq_fall when v(pq)=v(half) fall=1 td=585.9375n
 meas tran ph2d_rise when v(ph2d)=v(half) rise=1 td=585.9375n
 meas tran supply_avg avg i(vsupply) from=585.9375n to=781.25n
 
@@ -47,8 +48,9 @@ let nonoverlap_ns = 1e9 * vecmin(gaps)
 let ph1e_lead_ns = 1e9 * (ph1_fall_half - ph1e_fall)
 let pq_delay_ns = 1e9 * (pq_rise - ph2_rise_half)
 let ph2d_delay_ns = 1e9 * (ph2d_rise - ph2_rise_half)
+let pq_width_ns = 1e9 * (pq_fall - pq_rise)
 let supply_ua = -1e6 * supply_avg
-print nonoverlap_ns ph1e_lead_ns pq_delay_ns ph2d_delay_ns supply_ua
+print nonoverlap_ns ph1e_lead_ns pq_delay_ns ph2d_delay_ns pq_width_ns supply_ua
 print gap_into_ph2 gap_into_ph1 gap_into_ph1e
 .endc
 

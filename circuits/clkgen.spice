@@ -16,7 +16,11 @@ xph2_gate ph2_n CLK ph1_late VDD VSS sg13g2_nor2_1
 xph2_drive PH2 ph2_n VDD VSS sg13g2_buf_4
 
 * STROBE AND DAC PHASES
-xpq_gate PQ PH2 pq_late VDD VSS sg13g2_and2_2
+* PQ ends when PH2D rises, and the SR latches hold the code. The latches then
+* rest in reset whenever the clock stops, high or low, and through the supply
+* ramp, instead of resolving from balance together as VDD rises.
+xpq_start pq_n PH2 pq_late VDD VSS sg13g2_nand2_1
+xpq_gate PQ pq_n PH2D VDD VSS sg13g2_nor2_2
 xph2d_gate PH2D PH2 ph2d_late VDD VSS sg13g2_and2_1
 
 * DELAYS

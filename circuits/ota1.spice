@@ -9,11 +9,11 @@ xcmfb OUTP OUTN cmc VCM vbref PH1 PH2 VDD VSS ota1_cmfb
 * BIAS
 xbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1          $ 5 uA reference, gm/ID 15 (nmos_vds0.6, L 1)
 xpsink pcas IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=2          $ 10 uA into the PMOS bias diode
-xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=1       $ 1:5.5 to the top sources, same L
-xrp pbias pcas VSS rppd w=0.5u l=30u b=0                      $ 15.6 kohm, 0.16 V below pbias
-xnsource ncas pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=1       $ as xpdiode, 10 uA into the NMOS bias diode
-xrn ncas VBREF VSS rppd w=0.5u l=48u b=0                      $ 25 kohm, 0.25 V above vbref
-xndiode VBREF VBREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1        $ 1:1.6 to the sinks, same L, the extra 0.1 cancels the systematic common-mode offset
+xpdiode pbias pbias VDD VDD sg13_lv_pmos w=35u l=4u ng=2       $ 1:5.5 to the top sources, same L
+xrp pbias pcas VSS rppd w=0.5u l=26u b=0                      $ 13.5 kohm, 0.135 V below pbias
+xnsource ncas pbias VDD VDD sg13_lv_pmos w=35u l=4u ng=2       $ as xpdiode, 10 uA into the NMOS bias diode
+xrn ncas VBREF VSS rppd w=0.5u l=36u b=0                      $ 18.8 kohm, 0.19 V above vbref
+xndiode VBREF VBREF VSS VSS sg13_lv_nmos w=7.7u l=4u ng=1       $ 1:1.6 to the sinks, same L, the extra 0.1 cancels the systematic common-mode offset
 
 * INPUT PAIR
 * Short and at high gm/ID to keep the gate capacitance at the summing node
@@ -23,16 +23,17 @@ xinp foldn INP tail VSS sg13_lv_nmos w=128u l=0.5u ng=16       $ 40 uA at 0.31 u
 xinn foldp INN tail VSS sg13_lv_nmos w=128u l=0.5u ng=16
 
 * FOLDED CASCODE
-* The top sources and sinks run at low gm/ID and carry little more than the
-* input current, so their thermal noise stays well below the input pair's.
-xtopp foldp pbias VDD VDD sg13_lv_pmos w=88u l=4u ng=8          $ 55 uA at 0.63 uA/um, gm/ID 7.3 (pmos_vds0.6, L 4), long for flicker
-xtopn foldn pbias VDD VDD sg13_lv_pmos w=88u l=4u ng=8
-xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=36u l=0.5u ng=2       $ 15 uA, gm/ID 17 and gm/gds 40 (pmos_vds0.2, L 0.5)
+* The top sources and sinks carry little more than the input current, so
+* their thermal noise stays below the input pair's. They run at gm/ID near 10,
+* not lower, to leave the cascodes 0.18 V of output swing a side at ff_hot.
+xtopp foldp pbias VDD VDD sg13_lv_pmos w=192u l=4u ng=16       $ 60 uA at 0.31 uA/um, gm/ID 10 and 0.19 V across it (tt), long for flicker
+xtopn foldn pbias VDD VDD sg13_lv_pmos w=192u l=4u ng=16
+xpcasp OUTP pcas foldp VDD sg13_lv_pmos w=36u l=0.5u ng=2       $ 20 uA, gm/ID 17 and gm/gds 40 (pmos_vds0.2, L 0.5)
 xpcasn OUTN pcas foldn VDD sg13_lv_pmos w=36u l=0.5u ng=2
-xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=8u l=1u ng=1          $ 15 uA, gm/ID 14 and gm/gds 20 (nmos_vds0.2, L 1)
+xncasp OUTP ncas sinkp VSS sg13_lv_nmos w=8u l=1u ng=1          $ 20 uA, gm/ID 14 and gm/gds 20 (nmos_vds0.2, L 1)
 xncasn OUTN ncas sinkn VSS sg13_lv_nmos w=8u l=1u ng=1
-xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1         $ 16 uA at 2.5 uA/um, gm/ID 7.7 (nmos_vds0.6, L 4)
-xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=6.5u l=4u ng=1
+xsinkp sinkp CMC VSS VSS sg13_lv_nmos w=12.5u l=4u ng=1        $ 20 uA at 1.6 uA/um, gm/ID 9.4 and 0.21 V across it (tt)
+xsinkn sinkn CMC VSS VSS sg13_lv_nmos w=12.5u l=4u ng=1
 cwirep OUTP VSS 5f                                             $ wire estimate
 cwiren OUTN VSS 5f
 .ends ota1_amp
