@@ -3,34 +3,36 @@
 
 * PREAMPLIFIER
 * Each pair has its own two tails and a floating degeneration resistor, so no
-* bias drop sits under the sources, which are only about 0.1 V above VSS at
-* ss_cold with the inputs at 0.47 V.
+* bias drop sits under the sources. At ss_cold the sources sit about 0.1 V
+* above VSS with the inputs at VCM, below the tails' saturation voltage, so
+* there each tail's current follows its pair's common mode.
 xm1a on WP s1a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ W/L 6 as at L 1 for the same gm, WL 1.5 um2 for a quarter of the gate load on W', delvto sigma 3.2 mV
 xm1b op WN s1b VSS sg13_lv_nmos w=3u l=0.5u ng=2
-xr1 s1a s1b VSS rppd w=0.5u l=34u b=0                 $ 18 kohm, with 2/gm of 18 kohm 7 uA at 0.25 V
-xm1ta s1a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1   $ 7 uA, 1.4 times the bias diode in one finger as it, WL 42 um2
-xm1tb s1b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
+xr1 s1a s1b VSS rppd w=0.5u l=11.3u b=0               $ 5.9 kohm, a third for three times the tail, so I R and the linear range stay
+xm1ta s1a NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1  $ 21 uA, 4.2 times the bias diode, for Gm against the output capacitance; L 2 keeps the comparator narrow
+xm1tb s1b NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
 xm2a op TP s2a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ as xm1a, so both pairs have one gm
 xm2b on TN s2b VSS sg13_lv_nmos w=3u l=0.5u ng=2
-xr2 s2a s2b VSS rppd w=0.5u l=34u b=0
-xm2ta s2a NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
-xm2tb s2b NB VSS VSS sg13_lv_nmos w=10.5u l=4u ng=1
+xr2 s2a s2b VSS rppd w=0.5u l=11.3u b=0
+xm2ta s2a NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
+xm2tb s2b NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
 
 * LOADS
 * The PMOS gates take the outputs' mid-point, so the loads set the common mode
-* at VDD - Vsg whatever the tails carry, and the resistors set the gain.
-xpla on cm VDD VDD sg13_lv_pmos w=32u l=1u ng=4       $ 14 uA at Vsg 0.5 V at ss_cold, output common mode 0.57 V there
-xplb op cm VDD VDD sg13_lv_pmos w=32u l=1u ng=4
-xrla on cm VSS rppd w=0.5u l=342u b=0                 $ 180 kohm, gain 4.0 at ff_hot with the PMOS output resistance
-xrlb op cm VSS rppd w=0.5u l=342u b=0
+* at VDD - Vsg whatever the tails carry, and the resistors with the devices'
+* own output resistance set the gain.
+xpla on cm VDD VDD sg13_lv_pmos w=36u l=0.75u ng=3    $ 44 uA at Vsg 0.49 V, 0.55 V and output common mode 0.53 V at ss_cold; L 0.75 for 200 kohm at the least drain overlap
+xplb op cm VDD VDD sg13_lv_pmos w=36u l=0.75u ng=3
+xrla on cm VSS rhigh w=0.5u l=200u b=0                $ 650 kohm (390 at ff_hot), rhigh for a fifth of the area and capacitance of rppd
+xrlb op cm VSS rhigh w=0.5u l=200u b=0
 
 * OUTPUT RESET
-* The outputs are shorted while PH2 is low and released as W' settles, so each
+* The outputs are shorted while PH2 is low and released just after it rises, so each
 * decision starts from zero and the PH1 levels of up to 0.8 V leave no memory.
-* The core drives PH2 late by about 1.2 ns (see PREAMPLIFIER RELEASE).
-xmz op PH2 on VDD sg13_lv_pmos w=8u l=0.13u ng=1       $ the outer preamplifiers leave PH1 within 50 mV at tt, not 130 mV as with 2 um
-cwop op VSS 21f                                        $ wire estimate, outputs through five rows
-cwon on VSS 24f                                        $ wire estimate, as cwop
+* The core drives PH2 late by 0.6 to 1.2 ns (see PREAMPLIFIER RELEASE).
+xmz op PH2 on VDD sg13_lv_pmos w=3u l=0.13u ng=1       $ 2.3 fF a side against 6.2 fF at 8 um; the residue of PH1 decays with the preamplifier
+cwop op VSS 18f                                        $ wire estimate, the extraction with the outputs' risers between the halves
+cwon on VSS 21f                                        $ wire estimate, as cwop
 cwsa WP s1a 1.2f                                       $ wire estimate, tap of W' over the pair's source
 cwsb WN s1b 0.9f                                       $ wire estimate, as cwsa
 
@@ -66,8 +68,8 @@ xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
 .subckt core_branch BP BN WP WN VCM G1 G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-xccp cp BP cap_cmim w=7.1u l=7.1u                     $ Cc 77 fF, 4Cc close to the extracted Cp with the comparators clocked
-xccn cn BN cap_cmim w=7.1u l=7.1u
+xccp cp BP cap_cmim w=7.87u l=7.87u                   $ Cc 94 fF, 4Cc close to the extracted Cp with the comparators clocked
+xccn cn BN cap_cmim w=7.87u l=7.87u
 cbsp BP VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
 cbsn BN VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
 cbpn BP BN 31f                   $ bottom-plate estimate, the two plates' tracks side by side
@@ -98,8 +100,8 @@ xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
 * Cc is 5 fF below core_branch's because the transmission gates put about
 * 5 fF more wiring on each Cc plate, which adds to this branch's gain alone.
-xccp cp BP cap_cmim w=6.85u l=6.85u                   $ Cc 72 fF
-xccn cn BN cap_cmim w=6.85u l=6.85u
+xccp cp BP cap_cmim w=7.62u l=7.62u                   $ Cc 88 fF
+xccn cn BN cap_cmim w=7.62u l=7.62u
 cbsp BP VSS 44f                  $ bottom-plate estimate, plate and port wiring as extracted
 cbsn BN VSS 58f                  $ bottom-plate estimate, plate and port wiring as extracted
 cbpn BP BN 19f                   $ bottom-plate estimate, the two port risers
@@ -173,21 +175,21 @@ xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF o
 xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=7.95u l=7.95u                  $ 96 fF, centres the gain error of the extracted core and the schematic
-xcpn wn VSS cap_cmim w=7.95u l=7.95u
-cwp wp VSS 73f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
-cwn wn VSS 75f                                         $ wire estimate, as cwp
-cww wp wn 15f                                          $ wire estimate, the two summing tracks
-cwpg wp g2 3.1f                                        $ wire estimate, summing track beside the boosted gate
-cwng wn g2 5.4f                                        $ wire estimate, as cwpg
-cwpv wp VCM 1.9f                                       $ wire estimate, summing track beside VCM
-cwnv wn VCM 2.5f                                       $ wire estimate, as cwpv
-cwpp wp PH2 1.3f                                       $ wire estimate, summing track beside PH2
-cwnp wn PH2 2.3f                                       $ wire estimate, as cwpp
-cwpb wp ph2b 1.0f                                      $ wire estimate, summing track beside PH2B
-cwnb wn ph2b 2.1f                                      $ wire estimate, as cwpb
-cwg1 g1 VSS 97f                                        $ wire estimate, boosted gate across the four branches
-cwg2 g2 VSS 99f                                        $ wire estimate, as cwg1
+xcpp wp VSS cap_cmim w=8.1u l=8.1u                    $ 100 fF, centres the gain error of the extracted core and the schematic
+xcpn wn VSS cap_cmim w=8.1u l=8.1u
+cwp wp VSS 77f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
+cwn wn VSS 83f                                         $ wire estimate, as cwp
+cww wp wn 15.7f                                        $ wire estimate, the two summing tracks
+cwpg wp g2 2.7f                                        $ wire estimate, summing track beside the boosted gate
+cwng wn g2 3.0f                                        $ wire estimate, as cwpg
+cwpv wp VCM 3.7f                                       $ wire estimate, summing track beside VCM
+cwnv wn VCM 3.2f                                       $ wire estimate, as cwpv
+cwpp wp PH2 2.7f                                       $ wire estimate, summing track beside PH2
+cwnp wn PH2 3.1f                                       $ wire estimate, as cwpp
+cwpb wp ph2b 2.3f                                      $ wire estimate, summing track beside PH2B
+cwnb wn ph2b 3.9f                                      $ wire estimate, as cwpb
+cwg1 g1 VSS 90f                                        $ wire estimate, boosted gate across the four branches
+cwg2 g2 VSS 90f                                        $ wire estimate, as cwg1
 
 * REFERENCE LADDER
 * 32 units of about 950 ohm, 30 uA from VREFP to VREFM, taps at mid +/- j Vr/32.
@@ -235,17 +237,18 @@ xdtn2 tn2 VSS cap_cmim w=25u l=25u                    $ 942 fF
 xdtn3 tn3 VSS cap_cmim w=25u l=25u                    $ 942 fF
 
 * PREAMP BIAS
-* IBIAS brings 5 uA into the diode, and the tails copy it at 1.4 times.
-xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=7.5u l=4u ng=1   $ 5 uA, gm/ID 15 (nmos_vds0.6, L 4)
+* IBIAS brings 5 uA into the diode, and the tails copy it at 4.2 times.
+xmb IBIAS IBIAS VSS VSS sg13_lv_nmos w=3.75u l=2u ng=1  $ 5 uA, L as the tails
 xdnb IBIAS VSS cap_cmim w=10u l=10u
 
 * PREAMPLIFIER RELEASE
-* The drawn summing nodes settle about 2 ns after PH2 at tt. Released with PH2,
-* the outer preamplifiers first swing toward their taps alone and are still
-* recovering at PQ, so their output reset follows PH2 through an RC instead.
-xrd PH2 ph2_rc VSS rppd w=0.5u l=67u b=0               $ 35 kohm
-xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, 1.2 ns to the buffer's threshold with xrd at tt
-xbd ph2_late ph2_rc VDD VSS sg13g2_buf_1               $ seven 8 um reset gates
+* The output reset follows PH2 through a short RC, past the PH2 edge's kick on
+* the summing nodes. The preamplifiers settle with a time constant of about
+* 2.5 ns and forget the nodes' first nanosecond, so a later release would only
+* cut the 4.6 ns from PH2 to PQ at ff_hot.
+xrd PH2 ph2_rc VSS rppd w=0.5u l=25u b=0               $ 12.8 kohm
+xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, release 0.8 ns after PH2 at tt (0.6 ff_hot, 1.2 ss_cold)
+xbd ph2_late ph2_rc VDD VSS sg13g2_buf_1               $ seven 3 um reset gates
 
 * COMPARATORS
 * T1 to T7 are j = -3 to 3, and each compares W' with tap(j) - tap(-j).

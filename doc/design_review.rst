@@ -209,3 +209,68 @@ started from and the run that now covers it.
      - The summing bench takes its phases from ``clkgen``. The flow's power estimate
        for the logic goes into the datasheet.
      - ``summing``; datasheet (pending with the flow)
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The circuit with the boosted switches, the new preamplifiers and the drawn
+core was reviewed from the records of a clean-clone CI run at the three
+corners and from side runs of ota1 alone and of the comparators with the
+real clock generator. The rows below give the failing case each finding
+started from and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - ngspice stops six of the twelve whole-IP runs with "timestep too small",
+       each at the same time on a rerun, and every setting tried moves the stops.
+       During the supply ramp the seven StrongARM latches sat at balance with PQ
+       high and resolved together as VDD rose, which is one of the stop sites.
+     - serious
+     - No more searching of settings. PQ is now NOR(NAND(PH2, PH2 delayed), PH2D),
+       so the latches rest in reset whenever the clock stops and through the
+       supply ramp. A row left without a figure by a stop stays pending with a
+       reason that starts with ``tool:``.
+     - ``clkgen`` (``pq_width_ns``); the stop times in ``signoff/pending`` and the
+       failure notes
+   * - R23
+     - ota1 runs out of output range at the fast corner: within 6 dB of its peak
+       gain for 0.12 V a side at ff_hot (54.2 dB at V1's peak of 0.13 V) and
+       0.075 V at ff_hot with 1.08 V.
+     - serious
+     - Top sources and sinks at gm/ID near 10 (192/4 and 12.5/4 um at 60 and
+       20 uA) with the bias level shifts cut, so the sinks have 0.21 V and the
+       sources 0.19 V at tt. Noise and the four stability rows checked again.
+     - ``ota1_output_range`` (``range``) at every corner; ``range`` at ff_hot with
+       1.08 V in the crossings
+   * - R24
+     - The preamplifier's gain at the strobe is 1.3 to 3, not 4: the output node
+       (180 kohm rppd loads, 32 um PMOS loads, the 8 um reset and about 22 fF of
+       wiring through five rows) is slower than the 3 ns from release to PQ at
+       ff_hot, so the 7 to 8.5 mV latch offset is divided by 1.4 only. The release
+       falls 1.55 to 2.75 ns after PH2 and no bench measures it.
+     - serious
+     - Three times the tail current at a third of the degeneration (same linear
+       range), rhigh loads of a fifth of the capacitance, short PMOS loads, a
+       3 um reset, a release 0.6 to 1.2 ns after PH2, and a redrawn comparator:
+       two mirrored halves with the outputs' risers between them and the latch
+       in one row. A comparator bench prints the gain at the strobe, the release
+       and the decision time at each corner.
+     - ``preamp_strobe_gain`` (``comparator``) on the schematic and on the
+       extracted core; ``testmode_error`` at ff_hot
+   * - R25
+     - The averaging logic's d_cosim delay is the slow library's 4 ns at every
+       corner, so at ff_hot the unit code reaches the DAC after PH2D and each
+       unit first switches with the new pointer and the old level.
+     - minor
+     - The final bottom-plate state sets the charge, so this costs settling only;
+       the README says that the fast corner's first edge is a simulation
+       artefact until the flow gives the delay at each library corner.
+     - README; ``flow_slack_slow``, ``flow_slack_fast`` (pending with the flow)

@@ -142,7 +142,7 @@ def resistor(row, device, segments=1, dummy_net=None):
     params = dict(w=f"{w}u", l=f"{each:.3f}u", b=0)
     if segments > 1:
         params.update(NumberOfSegments=segments, SegmentConnection="Serial", SegmentSpacing=f"{w + 0.9:.2f}u")
-    cell = kit.pcell("rppd", **params)
+    cell = kit.pcell(device.model, **params)
     x0 = row.x + 0.4
     row.items.append((cell, x0, 0.0, 0))
     first, second = (device.nets[:2] if dummy_net is None else (dummy_net, dummy_net))
@@ -277,19 +277,38 @@ def resistor_line(row, group, height):
 
 
 def comparator(rows, devices, name, library):
-    """One comparator: preamplifier, StrongARM latch and SR latch on six rows."""
-    tails, preamp, loads, wells, latch_wells, latch = rows
-    group = members(devices, name)
-    latch_names = {"xmt", "xmi1", "xmi2", "xmn1", "xmn2"}
-    nmos = [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] not in latch_names]
-    nmos_line(tails, [device for device in nmos if device.value("l") >= 2], tails.height)
-    nmos_line(preamp, [device for device in nmos if device.value("l") < 2], preamp.height)
-    resistor_line(loads, of_kind(group, "rppd"), loads.height - 1.0)
-    nmos_line(latch, [device for device in of_kind(group, "nmos") if device.name.split("/")[-1] in latch_names], latch.height)
-    pmos = of_kind(group, "pmos")
-    pmos_groups(wells, pmos[:3], wells.height)
-    pmos_groups(latch_wells, pmos[3:], latch_wells.height)
-    stdcell_group(latch, library, [device for device in group if device.model.startswith("sg13g2_")])
+    """One comparator: preamplifier, StrongARM latch and SR latch on four rows.
+
+    The half on the side of ON goes left and the half on the side of OP right,
+    with the outputs' risers between them and the load mid-point between those,
+    so each output sees the same wiring. The latch sits in one row with its
+    PMOS, so its inner nodes need no risers.
+    """
+    preamp, loads, wells, latch = rows
+    group = {device.name.split("/")[-1]: device for device in members(devices, name)}
+
+    def pick(*names):
+        return [group[one] for one in names]
+
+    # ON HALF
+    aligned(rows)
+    nmos_line(preamp, pick("xm1ta", "xm1a", "xm2b", "xm2tb"), preamp.height)
+    resistor_line(preamp, pick("xr1"), preamp.height - 1.0)
+    resistor_line(loads, pick("xrla"), loads.height - 1.0)
+    pmos_groups(wells, pick("xpla", "xmz"), wells.height)
+    pmos_groups(latch, pick("xmr4", "xmr2", "xmp2"), latch.height)
+    nmos_line(latch, pick("xmn2", "xmi2", "xmt"), latch.height)
+
+    riser_column(rows, [f"{name}/on", f"{name}/cm", f"{name}/op"])
+
+    # OP HALF
+    resistor_line(preamp, pick("xr2"), preamp.height - 1.0)
+    nmos_line(preamp, pick("xm2ta", "xm2a", "xm1b", "xm1tb"), preamp.height)
+    resistor_line(loads, pick("xrlb"), loads.height - 1.0)
+    pmos_groups(wells, pick("xplb"), wells.height)
+    nmos_line(latch, pick("xmi1", "xmn1"), latch.height)
+    pmos_groups(latch, pick("xmp1", "xmr1", "xmr3"), latch.height)
+    stdcell_group(latch, library, pick("xs1", "xs2", "xo"))
 
 
 def switches(nrow, prow, group):
@@ -339,7 +358,7 @@ def local_risers(rows, prefix, nets=()):
     seen = {}
     for row in rows:
         for net, *_ in row.pins:
-            if (prefix and net.startswith(prefix + "/")) or net in nets:
+            if ((prefix and net.startswith(prefix + "/")) or net in nets) and net not in RISERS:
                 seen.setdefault(net, set()).add(row.name)
     riser_column(rows, sorted(net for net, names in seen.items() if len(names) > 1))
 
@@ -458,17 +477,16 @@ def draw(devices, library, ports):
     local_risers(block, "", {"ph1b", "ph2b"})
 
     # COMPARATORS
-    rows_q = [Row("tails", 12.0), Row("preamp", 3.0), Row("loads", 45.0), Row("wells", 10.0), Row("latch_wells", 3.0),
-              Row("latch", 5.0)]
+    rows_q = [Row("preamp", 17.0), Row("loads", 40.0), Row("wells", 13.0), Row("latch", 5.0)]
     for name in instances:
         if name.startswith("xq"):
-            aligned(rows_q)
             comparator(rows_q, devices, name, library)
             local_risers(rows_q, name)
 
-    # The loads go on top, so the preamplifier outputs rise past the short rows only.
-    tails, preamp, loads, *latch_rows = rows_q
-    rows = [decap, ladder, *block, preamp, tails, *latch_rows, loads]
+    # The outputs rise from the pairs and tails past the PMOS and the latch to
+    # the loads, whose pins face down, so no tall row lies in their way.
+    preamp, loads, wells, latch = rows_q
+    rows = [decap, ladder, *block, preamp, wells, latch, loads]
     return [row for row in rows if row.items]
 
 
@@ -498,8 +516,10 @@ def assemble(rows, ports, top_name="core"):
         spans = defaultdict(list)
         for net, x, _, _ in row.pins:
             spans[net].append(x)
-        order = [net for net in left_side if net in spans]
-        order += sorted(net for net in spans if net in RISERS and guarded(net))
+        # Guarded nets that rise in the middle take the lowest tracks, so no pin's
+        # drop reaches down beside a riser that ends in this channel.
+        order = sorted(net for net in spans if net in RISERS and guarded(net))
+        order += [net for net in left_side if net in spans]
         for net in spans:
             if net in RISERS and net in shared:
                 spans[net].append(RISERS[net])

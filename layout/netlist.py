@@ -25,7 +25,7 @@ class Subcircuit:
     lines: list
 
 
-PRIMITIVE = re.compile(r"sg13_lv_[np]mos|rppd|cap_cmim|sg13g2_\w+")
+PRIMITIVE = re.compile(r"sg13_lv_[np]mos|rppd|rhigh|cap_cmim|sg13g2_\w+")
 
 
 def read(text):

@@ -522,3 +522,42 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   and the modulator's configuration keeps the core's schematic. `make
   test` runs the two configurations side by side, so the core's checks
   no longer add to the modulator's wall time.
+
+## ota1 out of output range at the fast corner
+
+- Seen: with ota1 alone in open loop (`range`, the CMFB follower of the
+  benches, the pair driven differentially about 0.6 V) the gain stayed
+  within 6 dB of its peak for 0.166, 0.148 and 0.120 V a side at tt,
+  ss_cold and ff_hot, and read 54.2 dB at V1's peak of 0.13 V a side at
+  ff_hot against 60.3 dB at tt. At ff_hot with 1.08 V (`--at vdd=1.08`)
+  the range was 0.075 V and the gain at 0.13 V 39.3 dB.
+- Cause: the 88/4 um top sources and 6.5/4 um sinks ran at gm/ID 7 to 8,
+  so at ff_hot with 1.08 V they took 0.31 and 0.38 V and left about 0.39 V
+  for both cascodes and the swing.
+- Tried: the sources 192/4 um and the sinks 12.5/4 um at the same bias
+  gave 0.222, 0.191 and 0.173 V. At ff_hot the NMOS cascode then ran out
+  first, because the sinks still had 0.30 V across them, more than they
+  need.
+- Fix: the bias diodes keep their ratios to the new widths (35/4 um PMOS,
+  7.7/4 um NMOS) and the level-shift resistors are cut (13.5 and
+  18.8 kohm), so the sinks have 0.21 V and the top sources 0.19 V at tt.
+  `range` reads 0.252, 0.203 and 0.206 V a side and 60.4, 61.1 and
+  56.1 dB at 0.13 V; at ff_hot with 1.08 V, 0.140 V and 50.3 dB, still
+  short of the 0.25 V the plan aims at there. The wider devices' capacitance
+  at the folding nodes cost phase margin: `stability` reads 63.9, 66.2
+  and 61.4 deg for ota1 (71.5, 71.5 and 71.4 before, limit 60), and ota1's
+  DC gain 61.2, 62.7 and 57.1 dB (63.1, 63.2 and 60.9). `noise` reads
+  13.89, 11.61 and 16.99 uV (13.05, 11.00 and 16.01 before, limit 18).
+
+## Range bench with the common mode held
+
+- Seen: a first `range` deck held ota1's CMFB input at its settled value
+  while the pair was driven, and read two edges of the range that
+  differed from side to side.
+- Cause: with the common-mode loop open, the output common mode drifted as
+  the pair was driven, so one side reached its cascode before the other,
+  which the integrator's CMFB does not allow.
+- Fix: the sweep runs with a follower closing the common-mode loop, as the
+  CMFB does over a few cycles, and reads each side's edge where the gain
+  falls 6 dB below its peak; the two sides now read the same to the
+  printed digit at every corner.
