@@ -111,10 +111,37 @@ Other block figures from the same runs:
 | largest gate-source voltage on g1, g2 (V) | 1.10, 1.09 | 1.01, 1.01 | 1.18, 1.17 | `summing` |
 | clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.80, 5.8, 10.5 | 2.52, 8.2, 14.0 | 1.46, 4.5, 8.4 | `clkgen` |
 
-Outside the rows, ota1's output keeps its gain within 6 dB up to 0.147 V a
-side from VCM at ss_cold (a side run of ota1 alone in open loop, not kept as
-a bench), which covers V1's peak of about 0.13 V a side but not the 0.25 V
-aimed at.
+ota1's output range (`range`: ota1 alone in open loop with its load, the
+pair driven differentially about VCM and a follower closing the
+common-mode loop) is 0.252, 0.203 and 0.206 V a side at tt, ss_cold and
+ff_hot, where the gain stays within 6 dB of its peak. At V1's peak of
+0.13 V a side the gain is 60.4, 61.1 and 56.1 dB, within 1.1 dB of each
+corner's peak. At ff_hot with 1.08 V (`--at vdd=1.08`, see the crossings)
+the range is 0.140 V and the gain at 0.13 V 50.3 dB, short of the 0.25 V a
+side the plan aims at there. The wider folding devices that freed this
+range cost ota1 phase margin (61.4 deg at ff_hot against 60) and DC gain
+(57.1 dB at ff_hot).
+
+The comparators' preamplifiers (`comparator`: the core with the real
+clkgen and release, 14 cases 7 mV at W' either side of each threshold)
+give an output difference at PQ over the input of 5.39, 6.52 and 4.24 on
+the schematic and 5.67, 6.69 and 4.37 on the extracted core at tt,
+ss_cold and ff_hot, for the worst of the seven (`signoff sim` of
+`comparator` in each configuration). The release follows PH2 by 0.82,
+1.23 and 0.63 ns (1.10, 1.65 and 0.83 ns extracted), and the latches decide
+0.25, 1.21 and 0.14 ns after PQ (0.64, 3.14 and 0.40 ns extracted, against
+the 2 ns the plan aims at for ss_cold). Every case decides right on both.
+At ss_cold the thresholds read about 5% wide of the taps at the strobe,
+from the preamplifiers' dynamics (see the failure notes).
+
+The averaging logic's d_cosim delay is the slow library's 4 ns at every
+corner (`tb/dwa_cosim.sv`). At ff_hot the unit code then reaches the DAC
+after PH2D (PQ 4.6 ns after PH2, the decision 0.1 to 0.4 ns later, the
+logic and its bridges about 4.1 ns, PH2D at 8.4 ns), so each unit first
+switches with the new pointer and the old level and then settles to its
+final state. The charge each unit moves depends on that final state alone,
+so this first edge is an artefact of the one delay, costing settling time
+only, until the flow gives the delay at each library corner.
 
 The noise figure is an estimate from .noise with the phases held static,
 because ngspice has no periodic noise analysis and its devices are silent
@@ -131,28 +158,37 @@ KLayout PCells, one at a time, in hand-placed rows:
   common-centroid over two rows with dummies. The lower row is drawn upside
   down, so that both rows and the switches on the summing nodes share one
   channel.
-- the seven preamplifiers in one row in the same orientation.
+- the seven comparators side by side, each as two mirrored halves (the
+  devices on ON's side left, those on OP's side right) with the risers of
+  the outputs and of the loads' mid-point between the halves. Each
+  comparator takes four rows: the pairs with their tails and degeneration,
+  the PMOS loads with the reset, the StrongARM latch with its PMOS and the
+  SR latch, and the rhigh loads on top, whose pins face the others.
 - the 32 unit rppd of the ladder, with two dummies at each end.
 - the seven 1 pF tap capacitors in the row below the ladder, beside the two
   boost capacitors.
 
 The summing nodes, boosted gates, Cc plates and preamplifier outputs keep a
-free track on either side of their own.
+free track on either side of their own, and the guarded nets that rise in
+the middle take the lowest tracks of each channel, so no pin's drop reaches
+down beside a riser that ends there.
 
 ![drawn core](doc/core_layout.png)
 
 | figure | value | run |
 |---|---|---|
-| size | 390.9 by 344.0 um (1.345e5 um2), against 200 by 200 um aimed at | `signoff run signoff/core.toml` |
+| size | 433.2 by 307.1 um (1.330e5 um2), against 200 by 200 um aimed at | `make layout` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
-| Cs, Cc, Cp extracted against drawn | 438.94, 77.21 (71.97 in the X branch), 96.08 fF against 436.22, 76.75 (71.48), 96.08 fF in the schematic, within 0.7% | `make extract` |
-| wiring on the summing nodes wp, wn | 130.0, 136.2 fF, 15.4 fF of it between them | `make extract` |
-| wiring on the boosted gates g1, g2 | 97.6, 97.2 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.63, 1.02, 1.10% with no code wrong | `signoff sim signoff/core.toml summing` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 94.69 (88.88 in the X branch), 99.71 fF against 436.22, 94.16 (88.32), 99.71 fF in the schematic, within 0.7% | `make extract` |
+| wiring on the summing nodes wp, wn | 139.7, 146.6 fF, 15.8 fF of it between them | `make extract` |
+| wiring on the boosted gates g1, g2 | 90.6, 90.3 fF | `make extract` |
+| wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 18.2, 21.3, 7.8, 8.4, 21.7, 17.8 fF | `make extract` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.73, 0.97, 1.21% with no code wrong | `signoff sim signoff/core.toml summing` |
+| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.67, 6.69, 4.37 with every case right | `signoff sim signoff/core.toml comparator` |
 | planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
 
-Cc, the deliberate part of Cp, the boost capacitor and the preamplifier
-reset are sized from the extraction. The schematic carries the extracted
+Cc, the deliberate part of Cp, the boost capacitor and the comparators'
+output wire estimates are sized from the extraction. The schematic carries the extracted
 wiring of the summing nodes as its estimates, to ground and to the nodes
 beside them. The summing bench starts from a supply ramp, because the drawn
 core has no operating point at ss_cold. The layout script draws each device

@@ -561,3 +561,64 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   CMFB does over a few cycles, and reads each side's edge where the gain
   falls 6 dB below its peak; the two sides now read the same to the
   printed digit at every corner.
+
+## Preamplifier gain at the strobe
+
+- Seen: with the real clkgen and release, the preamplifier's output
+  difference at PQ over its input read 1.42 at ff_hot and 2.70 at ss_cold
+  (`comparator`, schematic; the tt run stopped with "timestep too small"
+  at 1.66 us), and on the extracted core 1.98, 2.77 and 1.44 at tt, ss_cold
+  and ff_hot. The extracted core at ff_hot decided 6 of the 14 cases wrong,
+  each 7 mV at W' from its threshold, and took 3.4 ns from PQ to a decision
+  at ss_cold.
+- Cause: a Gm of about 30 uS into an output node that was too slow: 180 kohm
+  rppd loads with about 15 fF of their own, 32/1 um PMOS loads (19 fF of
+  overlap and junction), the 8 um reset (6 fF) and 26 to 29 fF of wiring
+  through five rows. The static gain was 4.0 at ff_hot, with a 5.6 ns time
+  constant against 3 ns from release to PQ. The drawn latch was unbalanced:
+  d1 18.5 against 16.4 fF of wiring and qp 29.9 against 26.4 fF, with d1
+  coupled 4.3 fF to qn but d2 1.1 fF to qp.
+- Tried (AC of one preamplifier at ff_hot): wiring of 5 fF and a 3 um reset
+  raised the pole from 29 to 41 MHz, rhigh loads in place of rppd to
+  62 MHz, and twice the tail current at half the degeneration with
+  16/0.5 um loads to 87 MHz at a static gain of 5.3; the transient then read
+  3.63 at ff_hot with the release at 0.6 ns. Longer input devices, longer
+  loads or longer rhigh raised the static gain and lowered the pole
+  together, and gained nothing at the strobe. A first redraw with the latch
+  beside the loads left the outputs 37 and 43 fF of wiring, and its
+  extraction decided every case below a threshold high at ff_hot.
+- Fix: three times the tail current (21 uA) at a third of the degeneration,
+  so I R and the linear range stay; 36/0.75 um PMOS loads in three
+  fingers; 650 kohm rhigh loads; a 3 um reset released 0.6 to 1.2 ns after
+  PH2 (12.8 kohm into 50 fF); tails at L = 2 um. Each comparator is drawn
+  as two mirrored halves with the risers of the outputs and of the load
+  mid-point between them, and the latch shares one row with its PMOS, so
+  its inner nodes need no riser: the outputs carry 18.2 and 21.3 fF of
+  wiring, d1 and d2 7.8 and 8.4 fF. The comparators draw 84 uA each, and
+  the core 930 uW at tt against 263 uW before.
+- Left: the thresholds at ss_cold read about 5% wide of the taps at the
+  strobe (+11 to -13 mV input-referred from j = 1 to 7, schematic), while the
+  operating point with W' on a tap balances exactly and the taps move less
+  than 1 mV at the strobe. So 3 of the 14 cases, 7 mV at W' from their
+  thresholds, decide wrong there. A release 1.9 ns after PH2 instead of
+  1.2 ns at ss_cold cut the spread by about 30% and cost 7% of the gain at
+  ff_hot, so the release stays early.
+
+## Summing gain after the preamplifier rework
+
+- Seen: with the new comparators the mean pair gain fell by about 2.2%:
+  `summing` read 2.35 and 2.26% at tt and ss_cold (schematic) and 2.46,
+  2.52 and 3.31% on the extracted core.
+- Cause: the input pairs load W' more. With three times the current at a
+  third of the degeneration, each pair's source follows its gate less
+  (gm R/2 about 0.7 against 1.1 at tt), so more of each gate's capacitance is
+  charged from W'.
+- Tried: the deliberate Cp MIM cut from 96 to 39 fF centred tt, but left
+  the extracted core at 1.57% at ff_hot and 0.75% at ss_cold, because with
+  less MIM in Cp the gain follows the capacitor corner more (bcs with
+  ff_hot, wcs with ss_cold).
+- Fix: Cc from 77 to 94 fF (72 to 88 fF in the X branch) with the MIM part
+  of Cp at 100 fF, and the summing nodes' wire estimates set to the new
+  extraction (139.7 and 146.6 fF). The extracted core reads 0.73, 0.97 and
+  1.21% with no code wrong, and the schematic 1.25% at ss_cold and 0.99%
+  at ff_hot; its tt run stopped with "timestep too small" at 1.87 us.
