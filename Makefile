@@ -28,9 +28,6 @@ logic-tb: build/rtl/dwa_tb
 benches/testmode_ramp.inc: benches/make_testmode_ramp.py
 	$(PYTHON) $<
 
-benches/summing_cshunt.sp: benches/make_variants.py benches/summing.sp
-	$(PYTHON) $<
-
 # SIMULATION
 # The modulator bench runs 221 clock cycles after its supply ramp.
 sim-typ: rtl
@@ -71,7 +68,7 @@ pytest:
 
 # Run the configurations side by side, because the modulator's corners set
 # the wall time and the core's checks fit beside them; each keeps its own log.
-test: all benches/testmode_ramp.inc benches/summing_cshunt.sp pytest logic-tb layout
+test: all benches/testmode_ramp.inc pytest logic-tb layout
 	@cat signoff/pending
 	@mkdir -p build/logs
 	@pids=""; for config in $(CONFIGS); do \

@@ -56,7 +56,7 @@ xl6 lo6 t6 vdl 0 sg13g2_buf_1
 xl7 lo7 t7 vdl 0 sg13g2_buf_1
 
 .option klu
-.save v(vdd) v(ph2) v(pq) v(xdut.ph2_late) v(xdut.wp) v(xdut.wn)
+.save v(vdd) v(ph2) v(pq) v(xdut.g3) v(xdut.wp) v(xdut.wn)
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
 .save v(xdut.xq1.op) v(xdut.xq1.on) v(xdut.xq1.qp) v(xdut.xq1.qn)
 .save v(xdut.xq2.op) v(xdut.xq2.on) v(xdut.xq2.qp) v(xdut.xq2.qn)
@@ -70,6 +70,9 @@ xl7 lo7 t7 vdl 0 sg13g2_buf_1
 * Start from the supply ramp, as the summing bench does.
 tran 0.5n 5859.375n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
+* The reset opens as its boosted gate falls through VDD, about where the NMOS
+* on outputs near mid-rail turns off.
+let full = 2 * half
 let period = 195.3125e-9
 let dw = v(xdut.wp) - v(xdut.wn)
 
@@ -114,7 +117,7 @@ while k < ncase
   let trel = -1
   let tq = -1
   meas tran tph2 when v(ph2)=$&half rise=1 td=$&tstart
-  meas tran trel when v(xdut.ph2_late)=$&half rise=1 td=$&tstart
+  meas tran trel when v(xdut.g3)=$&full fall=1 td=$&tstart
   meas tran tq when v(pq)=$&half rise=1 td=$&tstart
   if tph2 < tstart
     echo PH2 not found in case $&k

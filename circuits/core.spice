@@ -1,5 +1,5 @@
 * PREAMP, LATCH AND SR LATCH
-.subckt core_comparator WP WN TP TN PH2 PQ T NB VDD VSS
+.subckt core_comparator WP WN TP TN RST PQ T NB VDD VSS
 
 * PREAMPLIFIER
 * Each pair has its own two tails and a floating degeneration resistor, so no
@@ -27,10 +27,11 @@ xrla on cm VSS rhigh w=0.5u l=200u b=0                $ 650 kohm (390 at ff_hot)
 xrlb op cm VSS rhigh w=0.5u l=200u b=0
 
 * OUTPUT RESET
-* The outputs are shorted while PH2 is low and released just after it rises, so each
-* decision starts from zero and the PH1 levels of up to 0.8 V leave no memory.
-* The core drives PH2 late by 0.6 to 1.2 ns (see PREAMPLIFIER RELEASE).
-xmz op PH2 on VDD sg13_lv_pmos w=3u l=0.13u ng=1       $ 2.3 fF a side against 6.2 fF at 8 um; the residue of PH1 decays with the preamplifier
+* The outputs are shorted from the end of PH2 until just after the next PH2
+* rises, so each decision starts from zero and the taps' pull in PH1 leaves no
+* memory. The gate is boosted to VCM + VDD (see PREAMPLIFIER RELEASE), because
+* near mid-rail at ss_cold a PMOS or NMOS switch on VDD barely conducts.
+xmz op RST on VSS sg13_lv_nmos w=2u l=0.13u ng=1       $ 1.5 fF a side; a 3 um PMOS on PH2 let the outer outputs part by 0.15 V in PH1 at ss_cold
 cwop op VSS 18f                                        $ wire estimate, the extraction with the outputs' risers between the halves
 cwon on VSS 21f                                        $ wire estimate, as cwop
 cwsa WP s1a 1.2f                                       $ wire estimate, tap of W' over the pair's source
@@ -190,6 +191,7 @@ cwpb wp ph2b 2.3f                                      $ wire estimate, summing 
 cwnb wn ph2b 3.9f                                      $ wire estimate, as cwpb
 cwg1 g1 VSS 90f                                        $ wire estimate, boosted gate across the four branches
 cwg2 g2 VSS 90f                                        $ wire estimate, as cwg1
+cwg3 g3 VSS 77f                                        $ wire estimate, reset gate across the seven comparators
 
 * REFERENCE LADDER
 * 32 units of about 950 ohm, 30 uA from VREFP to VREFM, taps at mid +/- j Vr/32.
@@ -248,15 +250,16 @@ xdnb IBIAS VSS cap_cmim w=10u l=10u
 * cut the 4.6 ns from PH2 to PQ at ff_hot.
 xrd PH2 ph2_rc VSS rppd w=0.5u l=25u b=0               $ 12.8 kohm
 xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, release 0.8 ns after PH2 at tt (0.6 ff_hot, 1.2 ss_cold)
-xbd ph2_late ph2_rc VDD VSS sg13g2_buf_1               $ seven 3 um reset gates
+xbd rst ph2_rc VDD VSS sg13g2_inv_1                    $ high while the outputs are shorted
+xboost3 g3 rst VCM VDD VSS core_boost                  $ seven 2 um reset gates and their wiring
 
 * COMPARATORS
 * T1 to T7 are j = -3 to 3, and each compares W' with tap(j) - tap(-j).
-xq1 wp wn tn3 tp3 ph2_late PQ T1 IBIAS VDD VSS core_comparator
-xq2 wp wn tn2 tp2 ph2_late PQ T2 IBIAS VDD VSS core_comparator
-xq3 wp wn tn1 tp1 ph2_late PQ T3 IBIAS VDD VSS core_comparator
-xq4 wp wn tm tm ph2_late PQ T4 IBIAS VDD VSS core_comparator
-xq5 wp wn tp1 tn1 ph2_late PQ T5 IBIAS VDD VSS core_comparator
-xq6 wp wn tp2 tn2 ph2_late PQ T6 IBIAS VDD VSS core_comparator
-xq7 wp wn tp3 tn3 ph2_late PQ T7 IBIAS VDD VSS core_comparator
+xq1 wp wn tn3 tp3 g3 PQ T1 IBIAS VDD VSS core_comparator
+xq2 wp wn tn2 tp2 g3 PQ T2 IBIAS VDD VSS core_comparator
+xq3 wp wn tn1 tp1 g3 PQ T3 IBIAS VDD VSS core_comparator
+xq4 wp wn tm tm g3 PQ T4 IBIAS VDD VSS core_comparator
+xq5 wp wn tp1 tn1 g3 PQ T5 IBIAS VDD VSS core_comparator
+xq6 wp wn tp2 tn2 g3 PQ T6 IBIAS VDD VSS core_comparator
+xq7 wp wn tp3 tn3 g3 PQ T7 IBIAS VDD VSS core_comparator
 .ends core

@@ -259,10 +259,11 @@ started from and the run that now covers it.
      - serious
      - Three times the tail current at a third of the degeneration (same linear
        range), rhigh loads of a fifth of the capacitance, short PMOS loads, a
-       3 um reset, a release 0.6 to 1.2 ns after PH2, and a redrawn comparator:
-       two mirrored halves with the outputs' risers between them and the latch
-       in one row. A comparator bench prints the gain at the strobe, the release
-       and the decision time at each corner.
+       2 um NMOS reset on a gate boosted to VCM + VDD, a release 0.7 to 1.4 ns
+       after PH2, and a redrawn comparator: two mirrored halves with the
+       outputs' risers between them and the latch in one row. A comparator bench
+       prints the gain at the strobe, the release and the decision time at each
+       corner.
      - ``preamp_strobe_gain`` (``comparator``) on the schematic and on the
        extracted core; ``testmode_error`` at ff_hot
    * - R25

@@ -19,7 +19,7 @@ PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
 PROBLEMS = []        # devices that do not fit their rows
 QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
-GUARDED = {"g1", "g2", "ph1b", "ph2b", "XP", "XN", "ph2_late"}  # boosted gates, phases, X plates: a free track each side
+GUARDED = {"g1", "g2", "g3", "ph1b", "ph2b", "XP", "XN"}  # boosted gates, phases, X plates: a free track each side
 DELAY = "ph2_rc"      # RC node of the preamplifier release
 SPACED = {"op", "on", "s1a", "s1b", "s2a", "s2b", "cp", "cn"}  # preamplifier outputs and sources, Cc plates: 1 um clear
 GAP = 0.8            # Activ to the next device's gate pad
@@ -295,7 +295,8 @@ def comparator(rows, devices, name, library):
     nmos_line(preamp, pick("xm1ta", "xm1a", "xm2b", "xm2tb"), preamp.height)
     resistor_line(preamp, pick("xr1"), preamp.height - 1.0)
     resistor_line(loads, pick("xrla"), loads.height - 1.0)
-    pmos_groups(wells, pick("xpla", "xmz"), wells.height)
+    pmos_groups(wells, pick("xpla"), wells.height)
+    nmos_line(wells, pick("xmz"), wells.height)
     pmos_groups(latch, pick("xmr4", "xmr2", "xmp2"), latch.height)
     nmos_line(latch, pick("xmn2", "xmi2", "xmt"), latch.height)
 

@@ -124,15 +124,15 @@ range cost ota1 phase margin (61.4 deg at ff_hot against 60) and DC gain
 
 The comparators' preamplifiers (`comparator`: the core with the real
 clkgen and release, 14 cases 7 mV at W' either side of each threshold)
-give an output difference at PQ over the input of 5.39, 6.52 and 4.24 on
-the schematic and 5.67, 6.69 and 4.37 on the extracted core at tt,
+give an output difference at PQ over the input of 5.37, 6.54 and 4.23 on
+the schematic and 5.40, 6.61 and 4.18 on the extracted core at tt,
 ss_cold and ff_hot, for the worst of the seven (`signoff sim` of
-`comparator` in each configuration). The release follows PH2 by 0.82,
-1.23 and 0.63 ns (1.10, 1.65 and 0.83 ns extracted), and the latches decide
-0.25, 1.21 and 0.14 ns after PQ (0.64, 3.14 and 0.40 ns extracted, against
-the 2 ns the plan aims at for ss_cold). Every case decides right on both.
-At ss_cold the thresholds read about 5% wide of the taps at the strobe,
-from the preamplifiers' dynamics (see the failure notes).
+`comparator` in each configuration). The reset's boosted gate falls
+through VDD 0.89, 1.37 and 0.67 ns after PH2 (1.41, 2.21 and 1.00 ns
+extracted), and the latches decide 0.25, 1.03 and 0.14 ns after PQ (0.59,
+1.82 and 0.34 ns extracted, against 2 ns aimed at for ss_cold). Every case
+decides right on both. At the crossings, ff_hot at 1.08 V reads 3.89 and
+ss_bcs decides 4 of the 14 cases wrong (see the crossings).
 
 The averaging logic's d_cosim delay is the slow library's 4 ns at every
 corner (`tb/dwa_cosim.sv`). At ff_hot the unit code then reaches the DAC
@@ -162,8 +162,8 @@ KLayout PCells, one at a time, in hand-placed rows:
   devices on ON's side left, those on OP's side right) with the risers of
   the outputs and of the loads' mid-point between the halves. Each
   comparator takes four rows: the pairs with their tails and degeneration,
-  the PMOS loads with the reset, the StrongARM latch with its PMOS and the
-  SR latch, and the rhigh loads on top, whose pins face the others.
+  the PMOS loads with the NMOS reset, the StrongARM latch with its PMOS and
+  the SR latch, and the rhigh loads on top, whose pins face the others.
 - the 32 unit rppd of the ladder, with two dummies at each end.
 - the seven 1 pF tap capacitors in the row below the ladder, beside the two
   boost capacitors.
@@ -177,14 +177,15 @@ down beside a riser that ends there.
 
 | figure | value | run |
 |---|---|---|
-| size | 433.2 by 307.1 um (1.330e5 um2), against 200 by 200 um aimed at | `make layout` |
+| size | 433.2 by 308.1 um (1.335e5 um2), against 200 by 200 um aimed at | `make layout` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
 | Cs, Cc, Cp extracted against drawn | 438.94, 94.69 (88.88 in the X branch), 99.71 fF against 436.22, 94.16 (88.32), 99.71 fF in the schematic, within 0.7% | `make extract` |
 | wiring on the summing nodes wp, wn | 139.7, 146.6 fF, 15.8 fF of it between them | `make extract` |
 | wiring on the boosted gates g1, g2 | 90.6, 90.3 fF | `make extract` |
-| wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 18.2, 21.3, 7.8, 8.4, 21.7, 17.8 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.73, 0.97, 1.21% with no code wrong | `signoff sim signoff/core.toml summing` |
-| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.67, 6.69, 4.37 with every case right | `signoff sim signoff/core.toml comparator` |
+| wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.7, 21.2, 7.8, 8.4, 21.7, 17.8 fF | `make extract` |
+| wiring on the reset gate g3 | 77.1 fF | `make extract` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.86, 1.03, 1.02% with no code wrong | `signoff sim signoff/core.toml summing` |
+| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.40, 6.61, 4.18 with every case right | `signoff sim signoff/core.toml comparator` |
 | planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the comparators'

@@ -589,20 +589,37 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   extraction decided every case below a threshold high at ff_hot.
 - Fix: three times the tail current (21 uA) at a third of the degeneration,
   so I R and the linear range stay; 36/0.75 um PMOS loads in three
-  fingers; 650 kohm rhigh loads; a 3 um reset released 0.6 to 1.2 ns after
-  PH2 (12.8 kohm into 50 fF); tails at L = 2 um. Each comparator is drawn
-  as two mirrored halves with the risers of the outputs and of the load
-  mid-point between them, and the latch shares one row with its PMOS, so
-  its inner nodes need no riser: the outputs carry 18.2 and 21.3 fF of
-  wiring, d1 and d2 7.8 and 8.4 fF. The comparators draw 84 uA each, and
-  the core 930 uW at tt against 263 uW before.
-- Left: the thresholds at ss_cold read about 5% wide of the taps at the
-  strobe (+11 to -13 mV input-referred from j = 1 to 7, schematic), while the
-  operating point with W' on a tap balances exactly and the taps move less
-  than 1 mV at the strobe. So 3 of the 14 cases, 7 mV at W' from their
-  thresholds, decide wrong there. A release 1.9 ns after PH2 instead of
-  1.2 ns at ss_cold cut the spread by about 30% and cost 7% of the gain at
-  ff_hot, so the release stays early.
+  fingers; 650 kohm rhigh loads; a small output reset released soon after
+  PH2 (12.8 kohm into 50 fF, see below); tails at L = 2 um. Each
+  comparator is drawn as two mirrored halves with the risers of the
+  outputs and of the load mid-point between them, and the latch shares one
+  row with its PMOS, so its inner nodes need no riser: the outputs carry
+  17.7 and 21.2 fF of wiring, d1 and d2 7.8 and 8.4 fF. The comparators
+  draw 84 uA each, and the core 930 uW at tt against 263 uW before.
+
+## Comparator thresholds wide at the slow corner
+
+- Seen: with the reworked preamplifiers and a 3 um PMOS reset on the
+  delayed PH2, the thresholds at ss_cold read about 5% wide of the taps at
+  the strobe (+11 to -13 mV input-referred from j = 1 to 7, `comparator`,
+  schematic), and 3 of the 14 cases, 7 mV at W' from their thresholds,
+  decided wrong. At the ss_bcs crossing 6 decided wrong, and the extracted
+  core took 3.1 ns from PQ to a decision at ss_cold.
+- Cause: in PH1 the taps pull each preamplifier's outputs apart while W' is
+  reset, and the PMOS reset, with its body at VDD and the outputs near
+  0.53 V, barely conducts at ss_cold. One comparator alone, with W' stepped
+  onto its tap at PH2, left its outputs 0.15 V apart at the release and
+  19 mV apart at PQ at ss_cold (27 mV at ss_bcs), against 0.1 mV at tt and
+  ff_hot. The operating point with W' on a tap balances exactly, and the
+  taps move less than 1 mV at the strobe.
+- Tried: a release 1.9 ns after PH2 instead of 1.2 ns at ss_cold cut the
+  spread by about 30% and cost 7% of the gain at ff_hot.
+- Fix: a 2 um NMOS reset whose gate a third boost cell lifts to VCM + VDD
+  from the end of PH2 to the release. Alone, the comparator then leaves
+  0.3 mV between its outputs at the strobe at ss_cold and ss_bcs. With the core, every case
+  decides right at the three corners on the schematic and on the extracted
+  core, the outputs at the strobe centre within 18 mV (about 3 mV at the
+  input), and the extracted core decides within 1.82 ns of PQ at ss_cold.
 
 ## Summing gain after the preamplifier rework
 
@@ -619,6 +636,8 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   ff_hot, wcs with ss_cold).
 - Fix: Cc from 77 to 94 fF (72 to 88 fF in the X branch) with the MIM part
   of Cp at 100 fF, and the summing nodes' wire estimates set to the new
-  extraction (139.7 and 146.6 fF). The extracted core reads 0.73, 0.97 and
-  1.21% with no code wrong, and the schematic 1.25% at ss_cold and 0.99%
-  at ff_hot; its tt run stopped with "timestep too small" at 1.87 us.
+  extraction (139.7 and 146.6 fF). With the boosted reset above, the
+  extracted core reads 0.86, 1.03 and 1.02% and the schematic 1.06, 1.24
+  and 0.97% at tt, ss_cold and ff_hot, with no code wrong. One run before
+  the reset changed, the schematic at tt, stopped with "timestep too
+  small" at 1.87 us; the present deck runs through.
