@@ -59,34 +59,38 @@ reasons, in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | stopped | schematic | `modulator` |
-| power (mW) | 1.7 at tt | 0.588 | | | schematic | `modulator` |
-| startup (cycles) | 20 | 6 | stopped | stopped | schematic | `modulator` |
-| in_band_noise (uV rms, estimate) | 18 | 13.05 | 11.00 | 16.01 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.63 | 1.02 | 1.10 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_error (%) | 1.5 | 1.24 | 0.73 | 0.96 | schematic | `summing` |
-| summing_gain_variation (%, stretch) | 0.2 | 1.39 | 1.19 | 1.84 | schematic | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.39, 0.27 | stopped, stopped, stopped | 0.42, stopped, 0.34 | schematic | `testmode` |
-| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, stopped, 7 | schematic | `testmode` |
-| ota1_stability (deg) | 60 | 71.5 | 71.5 | 71.4 | schematic | `stability` |
-| ota1_cm_stability (deg) | 45 | 103.4 | 102.8 | 105.4 | schematic | `stability` |
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3757 | schematic | `modulator` |
+| power (mW) | 1.7 at tt | 1.295 | | | schematic | `modulator` |
+| startup (cycles) | 20 | 8 | stopped | 9 | schematic | `modulator` |
+| in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
+| summing_gain_error (%) | 1.5 | 0.86 | 1.03 | 1.02 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_error (%) | 1.5 | 1.06 | 1.24 | 0.97 | schematic | `summing` |
+| summing_gain_variation (%, stretch) | 0.2 | 1.18 | 1.54 | 1.60 | schematic | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.27, 0.17 | stopped, stopped, stopped | 0.28, 0.27, 0.10 | schematic | `testmode` |
+| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, 7, 7 | schematic | `testmode` |
+| ota1_stability (deg) | 60 | 63.9 | 66.2 | 61.4 | schematic | `stability` |
+| ota1_cm_stability (deg) | 45 | 104.1 | 102.6 | 109.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
 | ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
-| sampler_sfdr (dB, stretch) | 80 | 106.3 | 103.1 | 102.7 | schematic | `sampler` |
+| ota1_output_range (V a side) | 0.18 | 0.252 | 0.203 | 0.206 | schematic | `range` |
+| preamp_strobe_gain | 4 | 5.37 | 6.54 | 4.23 | schematic | `comparator` |
+| preamp_strobe_gain | 4 | 5.40 | 6.61 | 4.18 | extracted core | `comparator` in `signoff/core.toml` |
+| sampler_sfdr (dB, stretch) | 80 | 108.4 | 102.8 | stopped | schematic | `sampler` |
 | boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
 | boost_gate_source (of VDD) | 1.0 | 0.906 | 0.916 | 0.892 | schematic | `boost` |
 | model_sndr, model_agreement | | not built | | | | |
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the modulator at ss_cold at 4.81 us and at ff_hot at
-2.37 us, test mode at ss_cold at 0.715, 3.45 and 11.85 us, and ff_hot
-sample 2 at 4.71 us. Each stop falls at the same time when the deck is run
-again, but moves with any change of the circuit or the settings: before
-the deliberate Cp MIM was raised, the ff_hot modulator ran through and the
-ss_cold modulator stopped in the supply ramp. Every test-mode run that
-ended is within the limit and finds all seven transitions. The worst, tt
-sample 2 at 0.39 LSB, is above the 0.35 LSB aimed at.
+the failure notes): the modulator at ss_cold at 3.05 us, test mode at
+ss_cold at 22.2, 5.40 and 2.66 us, and the sampler at ff_hot at 9.18 us.
+Each stop falls at the same time when the deck is run again, but moves
+with any change of the circuit or the settings: before this circuit's
+changes to ota1, the comparators and Cc, the ff_hot modulator and ff_hot
+test-mode sample 2 stopped and ss_cold sample 1 stopped in the supply
+ramp. Every test-mode run that ended is within the limit and finds all
+seven transitions; the worst, 0.28 LSB at tt and ff_hot sample 1, is
+within the 0.35 LSB aimed at.
 
 The summing row is met by the extracted core and by the schematic at every
 corner with no code decided wrong. The schematic's mean pair gain still reads 0.4
@@ -103,13 +107,15 @@ Other block figures from the same runs:
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| ota1, ota2 DC gain (dB) | 63.1, 54.0 | 63.2, 55.0 | 60.9, 51.7 | `stability` |
-| noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 9.14, 5.86 | 6.10, 7.62, 5.08 | 8.91, 11.29, 7.05 | `noise` |
-| core power with clocks running, IBIAS included, schematic (uW) | 263 | 226 | 302 | `summing` |
-| the same on the extracted core (uW) | 266 | 228 | 306 | `summing` in `signoff/core.toml` |
-| core boosted gates g1, g2 (V) | 1.59, 1.56 | 1.50, 1.47 | 1.68, 1.64 | `summing` |
-| largest gate-source voltage on g1, g2 (V) | 1.10, 1.09 | 1.01, 1.01 | 1.18, 1.17 | `summing` |
-| clkgen non-overlap, PQ and PH2D after PH2 (ns) | 1.80, 5.8, 10.5 | 2.52, 8.2, 14.0 | 1.46, 4.5, 8.4 | `clkgen` |
+| ota1, ota2 DC gain (dB) | 61.2, 54.0 | 62.7, 55.0 | 57.1, 51.7 | `stability` |
+| noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 10.42, 5.63 | 6.10, 8.57, 4.92 | 8.91, 12.79, 6.75 | `noise` |
+| core power with clocks running, IBIAS included, schematic (uW) | 931 | 728 | 1031 | `summing` |
+| the same on the extracted core (uW) | 932 | 728 | 1033 | `summing` in `signoff/core.toml` |
+| core boosted gates g1, g2 (V) | 1.60, 1.57 | 1.51, 1.49 | 1.68, 1.65 | `summing` |
+| largest gate-source voltage on g1, g2 (V) | 1.11, 1.11 | 1.02, 1.02 | 1.19, 1.18 | `summing` |
+| ota1 output range a side (V), gain at 0.13 V and peak (dB) | 0.252, 60.4, 61.2 | 0.203, 61.1, 62.7 | 0.206, 56.1, 57.1 | `range` |
+| comparators: PQ after PH2, reset released after PH2, decision after PQ (ns) | 5.74, 0.89, 0.25 | 7.90, 1.37, 1.03 | 4.58, 0.67, 0.14 | `comparator` |
+| clkgen non-overlap, PQ and PH2D after PH2, PQ width (ns) | 1.80, 6.09, 10.49, 4.93 | 2.52, 8.53, 14.07, 6.37 | 1.46, 4.80, 8.42, 4.00 | `signoff sim` of `clkgen` |
 
 ota1's output range (`range`: ota1 alone in open loop with its load, the
 pair driven differentially about VCM and a follower closing the

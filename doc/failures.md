@@ -641,3 +641,24 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   and 0.97% at tt, ss_cold and ff_hot, with no code wrong. One run before
   the reset changed, the schematic at tt, stopped with "timestep too
   small" at 1.87 us; the present deck runs through.
+
+## Comparators at balance while the clock is stopped
+
+- Seen: the whole-IP runs at ss_cold stopped with "timestep too small" in
+  the supply ramp or early cycles (test mode sample 1 at 0.715 us), and in
+  the ramp each StrongARM latch had PQ high and equal inputs, so all seven
+  sat near balance and resolved together as VDD rose.
+- Cause: PQ was PH2 delayed, so a stopped clock, or the ramp before the
+  first edge, left the latches wherever PQ happened to be.
+- Fix: PQ is NOR(NAND(PH2, PH2 delayed), PH2D), high only from the strobe
+  delay to PH2D within PH2, so the latches rest in reset whenever the
+  clock stops, high or low, and through the supply ramp; the SR latches
+  hold the code. `clkgen` prints the width of PQ (4.93, 6.37 and 4.00 ns at
+  tt, ss_cold and ff_hot).
+- Effect on the stops (clean-clone `.ci/run`, each against the run before
+  the change): test mode at ss_cold sample 1 (0.715 us) and ff_hot sample 2
+  (4.71 us) and the ff_hot modulator (2.37 us) now run through; the ss_cold
+  modulator stops at 3.05 us (4.81 us before), test mode at ss_cold sample 2
+  at 5.40 us (3.45 us) and sample 3 at 2.66 us (11.85 us). The other changes
+  of the same run (ota1, the comparators, Cc) move the stops too, so the
+  gating is not shown to remove a stop site, only the one in the ramp.
