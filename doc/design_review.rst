@@ -236,8 +236,9 @@ started from and the run that now covers it.
      - serious
      - No more searching of settings. PQ is now NOR(NAND(PH2, PH2 delayed), PH2D),
        so the latches rest in reset whenever the clock stops and through the
-       supply ramp. A row left without a figure by a stop stays pending with a
-       reason that starts with ``tool:``.
+       supply ramp. A row left without a figure by a stop stays pending with
+       the stop named; its own check, the same bench as a variant deck with one
+       named setting, is not built yet.
      - ``clkgen`` (``pq_width_ns``); the stop times in ``signoff/pending`` and the
        failure notes
    * - R23

@@ -93,15 +93,18 @@ seven transitions; the worst, 0.28 LSB at tt and ff_hot sample 1, is
 within the 0.35 LSB aimed at.
 
 The summing row is met by the extracted core and by the schematic at every
-corner with no code decided wrong. The schematic's mean pair gain still reads 0.4
-to 0.5% above the extraction's with the extracted wiring as its estimates, so
-the deliberate part of Cp (96 fF a side) centres the two: the worst case is
-the schematic at tt, 1.24%. The modulator's configuration simulates the
-schematic until the extracted core fits the time budget of the whole-IP
-runs. The planted fault `cc_same_side` (each Cc returned to its own side's
-input in PH1) reads 35.0, 35.5 and 36.5% with 14 codes wrong on a patched
-copy (signoff sim of `summing`, schematic), and the clean-clone
-`signoff run` catches it on the same row.
+corner with no code decided wrong. The schematic reads up to 0.3% above the
+extraction with the extracted wiring as its estimates, and the deliberate
+part of Cp (100 fF a side) centres the two: the worst case is the schematic
+at ss_cold, 1.24%. The modulator's configuration simulates the schematic
+until the extracted core fits the time budget of the whole-IP runs. The
+planted fault `cc_same_side` (each Cc returned to its own side's input in
+PH1) is planted in the drawn core's configuration, where the patched
+netlist is drawn and extracted: it reads 39.5, 39.7 and 40.9% with 14 codes
+wrong (`signoff sim` of `summing` in `signoff/core.toml` on a patched
+copy). In the schematic's configuration the faulted tt run stopped with
+"timestep too small" at 4.02 us in the clean-clone run, so the row there
+gave no failing figure to catch.
 
 Other block figures from the same runs:
 
@@ -245,13 +248,17 @@ twelve long runs with "timestep too small", against five at `xtrtol=5`),
 and the averaging logic prints every tenth cycle, which `make sim-typ`
 shows while it runs.
 
-| run (clean-clone `.ci/run` unless marked) | points a cycle after settling | wall time, one thread |
+| run (clean-clone `.ci/run` unless marked) | points a cycle | wall time, one thread, beside the other runs |
 |---|---|---|
-| `modulator`, tt (221 cycles) | 657 | 55 min |
-| `testmode`, tt samples 1, 2, 3 (118 cycles) | 645, 646, 645 | 32, 32, 30 min |
-| `testmode`, ff_hot samples 1, 3 (118 cycles) | 621, 618 | 29, 27 min |
-| earlier run: `modulator`, ff_hot (221 cycles) | 638 | 65 min |
-| first circuit: `modulator`, tt, trtol 1 | 886 | 51 min |
+| `modulator`, tt and ff_hot (221 cycles) | 720, 696 (whole run) | 78, 76 min |
+| `testmode`, tt samples 1, 2, 3 (118 cycles) | 674, 679, 675 (whole run) | 42, 43, 40 min |
+| `testmode`, ff_hot samples 1, 2, 3 (118 cycles) | 641, 645, 643 (whole run) | 37, 37, 36 min |
+| earlier run: `modulator`, tt (221 cycles) | 657 (after settling) | 55 min |
+| first circuit: `modulator`, tt, trtol 1 | 886 (after settling) | 51 min |
+
+The points a cycle of the present runs are ngspice's data rows over the
+cycles simulated, the supply ramp included; the wall times are of runs that
+shared eight cores with eleven others.
 
 About 450 of the 600 points of a modulator cycle fall in the first 10 ns
 of PH1 and in the 25 ns from the end of PH1 to PH2D, where the clock edges,
@@ -268,13 +275,15 @@ with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
 cuts that the unchanged decks finished (see the failure notes), so the decks
 keep their settings.
 
-`.ci/run` on a clean clone took 59 min on eight cores (3510 s), against
-the 45 minutes set, with the two configurations run side by side. The tt
-modulator corner set it; five of the twelve long runs
-stopped early and so cost less than a whole run would. A run of the same
-circuit with two other simulations on the machine for half of it took
-68 min, and the run before, with the configurations one after the other
-and five long runs stopped, 77 min. With the extracted
+`.ci/run` on a clean clone took 86 min on eight cores (5176 s), against
+the 45 minutes set, with the two configurations side by side. Three of the
+twelve long runs stopped early, against five or six before, so more of
+them ran whole, and the two modulator corners, each 76 to 78 min beside
+the test-mode samples, set the time. That run failed on one check only:
+the summing fault, then planted in the schematic's configuration, whose
+faulted tt run stopped with "timestep too small" (see the summing row
+above); the fault now sits in the drawn core's configuration, and a
+clean-clone `signoff run signoff/core.toml` catches it. With the extracted
 core in the loop each run would be slower again: a 4 us cut of the tt
 modulator took 338 s with the extraction against 221 s on the schematic
 (11,267 points against 9,775, and the device evaluation half as long

@@ -522,6 +522,11 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   and the modulator's configuration keeps the core's schematic. `make
   test` runs the two configurations side by side, so the core's checks
   no longer add to the modulator's wall time.
+- After the comparator rework the clean-clone run took 86 min: only three
+  of the twelve long runs stopped early, so the modulator corners ran
+  whole beside nine test-mode samples and took 76 and 78 min each, against
+  the 90 min budget of a corner (720 and 696 points a cycle over the run).
+
 
 ## ota1 out of output range at the fast corner
 
@@ -662,3 +667,17 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   at 5.40 us (3.45 us) and sample 3 at 2.66 us (11.85 us). The other changes
   of the same run (ota1, the comparators, Cc) move the stops too, so the
   gating is not shown to remove a stop site, only the one in the ramp.
+
+## Summing fault lost to a stopped run
+
+- Seen: in the clean-clone run after the comparator rework, the planted
+  fault `cc_same_side` in the schematic's configuration read 38.9 and
+  39.9% with 14 codes wrong at ss_cold and ff_hot, but its tt run stopped
+  with "timestep too small" at 4.02 us, so the row gave an error, not a
+  failure, and signoff counted the fault as not caught.
+- Cause: the stops of R22, which move with any change of the netlist,
+  and a patched netlist is a change.
+- Fix: the fault is planted in the drawn core's configuration, where the
+  patched netlist is drawn again and extracted; there its runs end and read
+  39.5, 39.7 and 40.9% with 14 codes wrong (`signoff sim` of `summing` in
+  `signoff/core.toml` on a patched copy).
