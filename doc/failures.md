@@ -653,18 +653,20 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   the supply ramp or early cycles (test mode sample 1 at 0.715 us), and in
   the ramp each StrongARM latch had PQ high and equal inputs, so all seven
   sat near balance and resolved together as VDD rose.
-- Cause: PQ was PH2 delayed, so a stopped clock, or the ramp before the
-  first edge, left the latches wherever PQ happened to be.
+- Cause: PQ was PH2 AND its delayed copy, high for the rest of PH2, and
+  clkgen wakes with CLK low, so PH2 and PQ were high through the ramp and
+  whenever the clock stopped low.
 - Fix: PQ is NOR(NAND(PH2, PH2 delayed), PH2D), high only from the strobe
   delay to PH2D within PH2, so the latches rest in reset whenever the
   clock stops, high or low, and through the supply ramp; the SR latches
   hold the code. `clkgen` prints the width of PQ (4.93, 6.37 and 4.00 ns at
   tt, ss_cold and ff_hot).
 - Effect on the stops (clean-clone `.ci/run`, each against the run before
-  the change): test mode at ss_cold sample 1 (0.715 us) and ff_hot sample 2
-  (4.71 us) and the ff_hot modulator (2.37 us) now run through; the ss_cold
-  modulator stops at 3.05 us (4.81 us before), test mode at ss_cold sample 2
-  at 5.40 us (3.45 us) and sample 3 at 2.66 us (11.85 us). The other changes
+  the change): test mode at ff_hot sample 2 (4.71 us before) and the ff_hot
+  modulator (2.37 us) now run through, and test mode at ss_cold sample 1
+  gets past the ramp (0.715 us) to stop at 22.2 us; the ss_cold modulator
+  stops at 3.05 us (4.81 us), sample 2 at 5.40 us (3.45 us) and sample 3 at
+  2.66 us (11.85 us). The other changes
   of the same run (ota1, the comparators, Cc) move the stops too, so the
   gating is not shown to remove a stop site, only the one in the ramp.
 
