@@ -249,7 +249,7 @@ xdnb IBIAS VSS cap_cmim w=10u l=10u
 * 2.5 ns and forget the nodes' first nanosecond, so a later release would only
 * cut the 4.6 ns from PH2 to PQ at ff_hot.
 xrd PH2 ph2_rc VSS rppd w=0.5u l=25u b=0               $ 12.8 kohm
-xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, release 0.8 ns after PH2 at tt (0.6 ff_hot, 1.2 ss_cold)
+xcd ph2_rc VSS cap_cmim w=5.7u l=5.7u                 $ 50 fF, reset gate through VDD 0.9 ns after PH2 at tt (0.7 ff_hot, 1.4 ss_cold)
 xbd rst ph2_rc VDD VSS sg13g2_inv_1                    $ high while the outputs are shorted
 xboost3 g3 rst VCM VDD VSS core_boost                  $ seven 2 um reset gates and their wiring
 
