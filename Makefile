@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl sim-typ testmode crossings test pytest logic-tb layout extract model clean
+.PHONY: all tables rtl sim-typ testmode crossings own-checks test pytest logic-tb layout extract model clean
 
 all: tables rtl
 
@@ -61,6 +61,24 @@ crossings: rtl layout
 	$(SIGNOFF) sim crossings/core.toml comparator --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
 		--out build/crossings/core_comparator > build/crossings/core_comparator.log 2>&1
 	@grep "^comparator " build/crossings/core_comparator.log || { echo "the extracted core printed no comparator figures" >&2; exit 1; }
+
+# OWN CHECKS
+# Each long bench again with one named simulator setting, at the corners
+# where the signed run stopped with "timestep too small"; outside CI.
+VARIANTS := xtrtol4 cshunt16 cshunt17
+OWN_MODULATOR_CORNERS ?= ss_cold
+OWN_TESTMODE_CORNERS ?= ss_cold
+
+own-checks: rtl layout benches/testmode_ramp.inc
+	$(PYTHON) benches/make_variants.py
+	@mkdir -p build/own
+	@pids=""; for variant in $(VARIANTS); do \
+		$(SIGNOFF) sim own/wursa.toml modulator_$$variant --corner $(OWN_MODULATOR_CORNERS) \
+			--out build/own/modulator_$$variant > build/own/modulator_$$variant.log 2>&1 & pids="$$pids $$!"; \
+		$(SIGNOFF) sim own/wursa.toml testmode_$$variant --corner $(OWN_TESTMODE_CORNERS) \
+			--out build/own/testmode_$$variant > build/own/testmode_$$variant.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid; done
+	@grep -h "^modulator_\|^testmode_\|^row own_" build/own/*.log
 
 # TESTS
 pytest:

@@ -3,14 +3,17 @@
 PERIOD, RAMP, EDGE = 195.3125e-9, 1e-6, 0.5e-9
 VREFP, VREFM, VCM = 1.0571, 0.1429, 0.6
 
-# Each side runs from VREFM to VREFP, 4 D either side of zero, in steps of
-# 0.073 LSB. The lead and the 14 steps to the first threshold, at -3 D, take
-# 22 cycles, which is longer than start-up.
-LEAD, STEPS = 8, 110
+# The staircase covers 0.5 LSB beyond the outer thresholds at -3 and +3 D,
+# in steps of 8/109 LSB, so each transition is found to 0.037 LSB; one
+# outside it is missing, and so more than 0.5 LSB off. The lead and the 7
+# steps to the first threshold take 15 cycles, longer than start-up.
+LEAD, STEPS = 8, 97
+LSB = (VREFP - VREFM) / 4
+INCREMENT = LSB * 8 / 109
 
 
 def level(sign, step):
-    return VCM + sign * (VREFP - VREFM) * (step / (STEPS - 1) - 0.5)
+    return VCM + sign * INCREMENT * (step - (STEPS - 1) / 2) / 2
 
 
 def staircase(sign):

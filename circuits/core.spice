@@ -6,13 +6,13 @@
 * bias drop sits under the sources. At ss_cold the sources sit about 0.1 V
 * above VSS with the inputs at VCM, below the tails' saturation voltage, so
 * there each tail's current follows its pair's common mode.
-xm1a on WP s1a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ W/L 6 as at L 1 for the same gm, WL 1.5 um2 for a quarter of the gate load on W', delvto sigma 3.2 mV
-xm1b op WN s1b VSS sg13_lv_nmos w=3u l=0.5u ng=2
+xm1a on WP s1a VSS sg13_lv_nmos w=3u l=0.5u ng=1      $ W/L 6 as at L 1 for the same gm, WL 1.5 um2 for a quarter of the gate load on W', delvto sigma 3.2 mV; one finger, as each drawn finger is a device to simulate
+xm1b op WN s1b VSS sg13_lv_nmos w=3u l=0.5u ng=1
 xr1 s1a s1b VSS rppd w=0.5u l=11.3u b=0               $ 5.9 kohm, a third for three times the tail, so I R and the linear range stay
 xm1ta s1a NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1  $ 21 uA, 4.2 times the bias diode, for Gm against the output capacitance; L 2 keeps the comparator narrow
 xm1tb s1b NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
-xm2a op TP s2a VSS sg13_lv_nmos w=3u l=0.5u ng=2      $ as xm1a, so both pairs have one gm
-xm2b on TN s2b VSS sg13_lv_nmos w=3u l=0.5u ng=2
+xm2a op TP s2a VSS sg13_lv_nmos w=3u l=0.5u ng=1      $ as xm1a, so both pairs have one gm
+xm2b on TN s2b VSS sg13_lv_nmos w=3u l=0.5u ng=1
 xr2 s2a s2b VSS rppd w=0.5u l=11.3u b=0
 xm2ta s2a NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
 xm2tb s2b NB VSS VSS sg13_lv_nmos w=15.75u l=2u ng=1
