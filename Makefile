@@ -45,7 +45,8 @@ testmode: rtl benches/testmode_ramp.inc
 	$(SIGNOFF) sim signoff/wursa.toml testmode --corner tt
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the ranges; outside CI.
+# Each block's shortest bench at the crossings of the ranges, on the extracted
+# core; outside CI.
 CROSSING_BENCHES := boost clkgen range comparator summing stability noise sampler
 
 crossings: rtl layout
@@ -55,30 +56,25 @@ crossings: rtl layout
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 		grep "^$$bench " build/crossings/$$bench.log || { echo "$$bench printed no figures" >&2; exit 1; }; \
 	done
-	$(SIGNOFF) sim crossings/core.toml summing --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
-		--out build/crossings/core_summing > build/crossings/core_summing.log 2>&1
-	@grep "^summing " build/crossings/core_summing.log || { echo "the extracted core printed no figures" >&2; exit 1; }
-	$(SIGNOFF) sim crossings/core.toml comparator --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
-		--out build/crossings/core_comparator > build/crossings/core_comparator.log 2>&1
-	@grep "^comparator " build/crossings/core_comparator.log || { echo "the extracted core printed no comparator figures" >&2; exit 1; }
 
 # OWN CHECKS
 # Each long bench again with one named simulator setting, at the corners
 # where the signed run stopped with "timestep too small"; outside CI.
 VARIANTS := xtrtol4 cshunt16 cshunt17
 OWN_MODULATOR_CORNERS ?= ss_cold
-OWN_TESTMODE_CORNERS ?= ss_cold
+OWN_TESTMODE_CORNERS ?=
 
 own-checks: rtl layout benches/testmode_ramp.inc
 	$(PYTHON) benches/make_variants.py
 	@mkdir -p build/own
 	@pids=""; for variant in $(VARIANTS); do \
-		$(SIGNOFF) sim own/wursa.toml modulator_$$variant --corner $(OWN_MODULATOR_CORNERS) \
-			--out build/own/modulator_$$variant > build/own/modulator_$$variant.log 2>&1 & pids="$$pids $$!"; \
-		$(SIGNOFF) sim own/wursa.toml testmode_$$variant --corner $(OWN_TESTMODE_CORNERS) \
-			--out build/own/testmode_$$variant > build/own/testmode_$$variant.log 2>&1 & pids="$$pids $$!"; \
-	done; for pid in $$pids; do wait $$pid; done
-	@grep -h "^modulator_\|^testmode_\|^row own_" build/own/*.log
+		for pair in modulator:$(OWN_MODULATOR_CORNERS) testmode:$(OWN_TESTMODE_CORNERS); do \
+			bench=$${pair%%:*}; corners=$${pair#*:}; [ -n "$$corners" ] || continue; \
+			$(SIGNOFF) sim own/wursa.toml $${bench}_$$variant --corner $$corners \
+				--out build/own/$${bench}_$$variant > build/own/$${bench}_$$variant.log 2>&1 & pids="$$pids $$!"; \
+		done; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h "^modulator_\|^testmode_\|^row own_" build/own/*.log; exit $$status
 
 # TESTS
 pytest:

@@ -236,11 +236,15 @@ started from and the run that now covers it.
      - serious
      - No more searching of settings. PQ is now NOR(NAND(PH2, PH2 delayed), PH2D),
        so the latches rest in reset whenever the clock stops and through the
-       supply ramp. A row left without a figure by a stop stays pending with
-       the stop named; its own check, the same bench as a variant deck with one
-       named setting, is not built yet.
-     - ``clkgen`` (``pq_width_ns``); the stop times in ``signoff/pending`` and the
-       failure notes
+       supply ramp. A row left without a figure by a stop is a ``tool:`` row in
+       ``signoff/pending`` with the stop named. Its own check is the same bench
+       as a variant deck with one named setting (``set xtrtol=4``,
+       ``.options cshunt=1e-16`` or ``1e-17``, written by
+       ``benches/make_variants.py``), run through ``signoff sim`` of
+       ``own/wursa.toml`` at the corner that stopped.
+     - ``clkgen`` (``pq_width_ns``); the ``tool:`` rows of ``signoff/pending``
+       and their own checks (``make own-checks``); the stop times in the failure
+       notes
    * - R23
      - ota1 runs out of output range at the fast corner: within 6 dB of its peak
        gain for 0.12 V a side at ff_hot (54.2 dB at V1's peak of 0.13 V) and

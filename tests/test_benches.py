@@ -1,0 +1,27 @@
+from pathlib import Path
+
+import pytest
+
+from benches import make_testmode_ramp as ramp
+from benches import make_variants
+
+
+def test_staircase_covers_half_an_lsb_beyond_the_outer_thresholds():
+    first = (ramp.level(+1, 0) - ramp.level(-1, 0)) / ramp.LSB
+    last = (ramp.level(+1, ramp.STEPS - 1) - ramp.level(-1, ramp.STEPS - 1)) / ramp.LSB
+    assert first < -3.5 and last > 3.5
+    assert (ramp.level(+1, 1) - ramp.level(-1, 1)) / ramp.LSB - first == pytest.approx(8 / 109)
+
+
+@pytest.mark.parametrize("bench", make_variants.BENCHES)
+def test_each_variant_changes_one_setting(bench):
+    deck = Path(f"benches/{bench}.sp").read_text()
+    for setting, option in make_variants.VARIANTS.values():
+        lines = make_variants.variant(deck, setting, option).splitlines()
+        changed = [line for line in lines if line not in deck.splitlines() and not line.startswith(".include")]
+        assert len(changed) == 1
+
+
+def test_a_deck_without_the_setting_is_refused():
+    with pytest.raises(SystemExit, match="xtrtol"):
+        make_variants.variant("* deck\n.options klu\n.end\n", "set xtrtol=4", None)

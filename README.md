@@ -14,9 +14,9 @@ the loop as SystemVerilog through d_cosim, and every switch that passes a
 level near VCM is an NMOS with its gate boosted to VCM + VDD by one shared
 cell, `boost`. The core (summing network, seven comparators and their
 ladder) is drawn with a short gdstk script on the kit's PCells, and is DRC
-and LVS clean. Its extraction is checked in its own configuration and is
-not yet in the modulator's loop, because it makes each long run about half
-as slow again (see the simulation time).
+and LVS clean. Its extraction is in every run of the IP's configuration
+that holds the core, the modulator and test mode among them, and is
+checked on its own in the core's configuration.
 
 ## Block diagram
 
@@ -51,30 +51,37 @@ as slow again (see the simulation time).
 ## Results
 
 The figures below come from the whole `signoff run signoff/wursa.toml` of
-`.ci/run` on a clean clone (schematic, three corners, three mismatch
-samples for test mode), and the extracted core's from
-`signoff run signoff/core.toml` in the same run, unless the run column
-names a `signoff sim`. Rows that are not met are listed, with their
-reasons, in `signoff/pending`.
+`.ci/run` on a clean clone, with the core's Magic extraction in place of
+its schematic (three corners, three mismatch samples for test mode), and
+the core's own rows from `signoff run signoff/core.toml` in the same run,
+unless the run column names another. signoff's tables mark every row of
+the IP's configuration "on the schematic", because the other blocks of
+each deck are schematics; the core in those decks is the extraction
+(`build/signoff/wursa/netlists/core.spice`, "extracted by Magic"). Own
+checks are ours, outside the sign-off, and stand only where a run of the
+sign-off stopped. Rows that are not met are listed, with their reasons, in
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3757 | schematic | `modulator` |
-| power (mW) | 1.7 at tt | 1.295 | | | schematic | `modulator` |
-| startup (cycles) | 20 | 8 | stopped | 9 | schematic | `modulator` |
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3843 | stopped | **0.3857** | extracted core | `modulator` |
+| dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3814 (xtrtol 4), 0.3814 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| power (mW) | 1.7 at tt | 1.316 | | | extracted core | `modulator` |
+| startup (cycles) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
+| startup, own checks (cycles) | 20 | | 7 (xtrtol 4), 7 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.86 | 1.03 | 1.02 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_error (%) | 1.5 | 1.06 | 1.24 | 0.97 | schematic | `summing` |
-| summing_gain_variation (%, stretch) | 0.2 | 1.18 | 1.54 | 1.60 | schematic | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.28, 0.27, 0.17 | stopped, stopped, stopped | 0.28, 0.27, 0.10 | schematic | `testmode` |
-| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, stopped, stopped | 7, 7, 7 | schematic | `testmode` |
+| summing_gain_error (%) | 1.5 | 0.85 | 1.04 | 1.03 | extracted core | `summing` |
+| summing_gain_error (%) | 1.5 | 0.85 | 1.03 | 1.03 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_variation (%, stretch) | 0.2 | 1.05 | 1.55 | 1.41 | extracted core | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.26, 0.28 | 0.17, 0.26, 0.28 | 0.25, 0.26, 0.21 | extracted core | `testmode` |
+| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | 7, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
 | ota1_stability (deg) | 60 | 63.9 | 66.2 | 61.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 104.1 | 102.6 | 109.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
 | ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
 | ota1_output_range (V a side) | 0.18 | 0.252 | 0.203 | 0.206 | schematic | `range` |
-| preamp_strobe_gain | 4 | 5.37 | 6.54 | 4.23 | schematic | `comparator` |
-| preamp_strobe_gain | 4 | 5.40 | 6.61 | 4.18 | extracted core | `comparator` in `signoff/core.toml` |
+| preamp_strobe_gain | 4 | 5.39 | 6.57 | 4.20 | extracted core | `comparator` |
+| preamp_strobe_gain | 4 | 5.36 | 6.54 | 4.17 | extracted core | `comparator` in `signoff/core.toml` |
 | sampler_sfdr (dB, stretch) | 80 | 108.4 | 102.8 | stopped | schematic | `sampler` |
 | boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
 | boost_gate_source (of VDD) | 1.0 | 0.906 | 0.916 | 0.892 | schematic | `boost` |
@@ -82,29 +89,41 @@ reasons, in `signoff/pending`.
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the modulator at ss_cold at 3.05 us, test mode at
-ss_cold at 22.2, 5.40 and 2.66 us, and the sampler at ff_hot at 9.18 us.
-Each stop falls at the same time when the deck is run again, but moves
-with any change of the circuit or the settings: before this circuit's
-changes to ota1, the comparators and Cc, the ff_hot modulator and ff_hot
-test-mode sample 2 stopped and ss_cold sample 1 stopped in the supply
-ramp. Every test-mode run that ended is within the limit and finds all
-seven transitions; the worst, 0.28 LSB at tt and ff_hot sample 1, is
-within the 0.35 LSB aimed at.
+the failure notes): the modulator at ss_cold at 0.719 us, in the supply
+ramp, and the sampler at ff_hot at 9.18 us (a stretch row). Each stop falls
+at the same time when the deck is run again, but moves with any change of
+the circuit or the settings: with the core's schematic the ss_cold
+modulator stopped at 3.05 us and the three ss_cold test-mode samples at
+22.2, 5.40 and 2.66 us, and on the extraction all nine test-mode samples
+run through. The rows that the ss_cold modulator leaves without a figure,
+`dc_mean` and `startup`, are `tool:` rows in `signoff/pending`. Their own
+checks run the same deck with one named setting at ss_cold
+(`benches/make_variants.py` writes the variants, `own/wursa.toml` lists
+them, `make own-checks` runs them through `signoff sim`); they are not
+signed off.
 
-The summing row is met by the extracted core and by the schematic at every
-corner with no code decided wrong. The schematic reads up to 0.3% above the
-extraction with the extracted wiring as its estimates, and the deliberate
-part of Cp (100 fF a side) centres the two: the worst case is the schematic
-at ss_cold, 1.24%. The modulator's configuration simulates the schematic
-until the extracted core fits the time budget of the whole-IP runs. The
-planted fault `cc_same_side` (each Cc returned to its own side's input in
-PH1) is planted in the drawn core's configuration, where the patched
-netlist is drawn and extracted: it reads 39.5, 39.7 and 40.9% with 14 codes
-wrong (`signoff sim` of `summing` in `signoff/core.toml` on a patched
-copy). In the schematic's configuration the faulted tt run stopped with
-"timestep too small" at 4.02 us in the clean-clone run, so the row there
-gave no failing figure to catch.
+At ss_cold the variant with `set xtrtol=4` and the one with
+`.options cshunt=1e-16` both run through, read a mean of 0.3814 and take 7
+cycles to start, and the one with `.options cshunt=1e-17` stops at
+1.883 us (`make own-checks`, the three side by side: 86.6 and 83.7 min for
+the two whole runs, 788 and 730 points a cycle).
+
+`dc_mean` is missed at ff_hot on the extracted core, 0.3857 against 0.385,
+and tt reads 0.3843: both sit 0.007 to 0.010 of full scale above the
+schematic core's 0.3771 and 0.3757. The cause is in the drawn core: Magic
+finds 16.1 fF from PH2 to V1N and 0.03 fF to V1P, where the two tracks run
+side by side, so each PH2 edge moves the first integrator's output on one
+side and reads as an input offset of about 7 mV. Without those two
+capacitors a 45-cycle cut of the tt deck reads 0.3760, and a trial core
+with its shared nets ordered by kind reads 0.3761 at tt and 0.3762 at
+ff_hot (see the failure notes); that redraw is not in the product yet.
+
+The summing row is met by the extracted core at every corner with no code
+decided wrong, in both configurations. The planted fault `cc_same_side`
+(each Cc returned to its own side's input in PH1) is planted in the drawn
+core's configuration, where the patched netlist is drawn and extracted:
+in the clean-clone run it reads 39.5, 39.7 and 40.9% at tt, ss_cold and
+ff_hot with 14 codes wrong, and is caught.
 
 Other block figures from the same runs:
 
@@ -112,12 +131,11 @@ Other block figures from the same runs:
 |---|---|---|---|---|
 | ota1, ota2 DC gain (dB) | 61.2, 54.0 | 62.7, 55.0 | 57.1, 51.7 | `stability` |
 | noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 10.42, 5.63 | 6.10, 8.57, 4.92 | 8.91, 12.79, 6.75 | `noise` |
-| core power with clocks running, IBIAS included, schematic (uW) | 931 | 728 | 1031 | `summing` |
-| the same on the extracted core (uW) | 932 | 728 | 1033 | `summing` in `signoff/core.toml` |
-| core boosted gates g1, g2 (V) | 1.60, 1.57 | 1.51, 1.49 | 1.68, 1.65 | `summing` |
-| largest gate-source voltage on g1, g2 (V) | 1.11, 1.11 | 1.02, 1.02 | 1.19, 1.18 | `summing` |
+| core power with clocks running, IBIAS included, extracted (uW) | 945 | 764 | 1037 | `summing` |
+| core boosted gates g1, g2, extracted (V) | 1.61, 1.58 | 1.51, 1.49 | 1.69, 1.66 | `summing` |
+| largest gate-source voltage on g1, g2, extracted (V) | 1.13, 1.13 | 1.04, 1.04 | 1.21, 1.21 | `summing` |
 | ota1 output range a side (V), gain at 0.13 V and peak (dB) | 0.252, 60.4, 61.2 | 0.203, 61.1, 62.7 | 0.206, 56.1, 57.1 | `range` |
-| comparators: PQ after PH2, reset released after PH2, decision after PQ (ns) | 5.74, 0.89, 0.25 | 7.90, 1.37, 1.03 | 4.58, 0.67, 0.14 | `comparator` |
+| comparators, extracted: PQ after PH2, reset released after PH2, decision after PQ (ns) | 5.99, 1.41, 0.59 | 8.32, 2.21, 1.86 | 4.77, 1.00, 0.34 | `comparator` |
 | clkgen non-overlap, PQ and PH2D after PH2, PQ width (ns) | 1.80, 6.09, 10.49, 4.93 | 2.52, 8.53, 14.07, 6.37 | 1.46, 4.80, 8.42, 4.00 | `signoff sim` of `clkgen` |
 
 ota1's output range (`range`: ota1 alone in open loop with its load, the
@@ -133,15 +151,14 @@ range cost ota1 phase margin (61.4 deg at ff_hot against 60) and DC gain
 
 The comparators' preamplifiers (`comparator`: the core with the real
 clkgen and release, 14 cases 7 mV at W' either side of each threshold)
-give an output difference at PQ over the input of 5.37, 6.54 and 4.23 on
-the schematic and 5.40, 6.61 and 4.18 on the extracted core at tt,
-ss_cold and ff_hot, for the worst of the seven (`signoff sim` of
-`comparator` in each configuration). The reset's boosted gate falls
-through VDD 0.89, 1.37 and 0.67 ns after PH2 (1.41, 2.21 and 1.00 ns
-extracted), and the latches decide 0.25, 1.03 and 0.14 ns after PQ (0.59,
-1.82 and 0.34 ns extracted, against 2 ns aimed at for ss_cold). Every case
-decides right on both. At the crossings, ff_hot at 1.08 V reads 3.89 and
-ss_bcs decides 4 of the 14 cases wrong (see the crossings).
+give an output difference at PQ over the input of 5.39, 6.57 and 4.20 on
+the extracted core at tt, ss_cold and ff_hot, for the worst of the seven
+(5.36, 6.54 and 4.17 in the core's configuration, whose deck holds no
+other block; 5.37, 6.54 and 4.23 on the schematic before the input pairs
+went to one finger). The reset's boosted gate falls through VDD 1.41,
+2.21 and 1.00 ns after PH2, and the latches decide 0.59, 1.86 and 0.34 ns
+after PQ, against 2 ns aimed at for ss_cold. Every case decides right.
+The crossings are in `doc/crossings.md`.
 
 The averaging logic's d_cosim delay is the slow library's 4 ns at every
 corner (`tb/dwa_cosim.sv`). At ff_hot the unit code then reaches the DAC
@@ -186,23 +203,29 @@ down beside a riser that ends there.
 
 | figure | value | run |
 |---|---|---|
-| size | 433.2 by 308.1 um (1.335e5 um2), against 200 by 200 um aimed at | `make layout` |
+| size | 420.9 by 308.1 um (1.297e5 um2), against 200 by 200 um aimed at | `make layout` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
 | Cs, Cc, Cp extracted against drawn | 438.94, 94.69 (88.88 in the X branch), 99.71 fF against 436.22, 94.16 (88.32), 99.71 fF in the schematic, within 0.7% | `make extract` |
-| wiring on the summing nodes wp, wn | 139.7, 146.6 fF, 15.8 fF of it between them | `make extract` |
-| wiring on the boosted gates g1, g2 | 90.6, 90.3 fF | `make extract` |
-| wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.7, 21.2, 7.8, 8.4, 21.7, 17.8 fF | `make extract` |
-| wiring on the reset gate g3 | 77.1 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.86, 1.03, 1.02% with no code wrong | `signoff sim signoff/core.toml summing` |
-| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.40, 6.61, 4.18 with every case right | `signoff sim signoff/core.toml comparator` |
-| planted fault `tap_via_missing` | caught by LVS | `signoff run signoff/core.toml` |
+| wiring on the summing nodes wp, wn | 138.7, 146.1 fF, 15.5 fF of it between them | `make extract` |
+| wiring on the boosted gates g1, g2 | 91.2, 90.8 fF | `make extract` |
+| wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.6, 20.5, 7.8, 8.4, 21.3, 17.4 fF | `make extract` |
+| wiring on the reset gate g3 | 76.2 fF | `make extract` |
+| couplings from the phases to one side of a pair | PH2 to V1N 16.1 fF (0.03 fF to V1P), g1 to XP 10.6 fF (0.15 fF to XN) | `make extract` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.85, 1.03, 1.03% with no code wrong | `signoff run signoff/core.toml` |
+| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.36, 6.54, 4.17 with every case right | `signoff run signoff/core.toml` |
+| planted faults `tap_via_missing`, `cc_same_side` | caught by LVS and by `summing_gain_error` | `signoff run signoff/core.toml` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the comparators'
 output wire estimates are sized from the extraction. The schematic carries the extracted
 wiring of the summing nodes as its estimates, to ground and to the nodes
 beside them. The summing bench starts from a supply ramp, because the drawn
 core has no operating point at ss_cold. The layout script draws each device
-with the schematic's finger count, and the core is larger than aimed at.
+with the schematic's finger count; the comparators' input pairs have one
+finger each, because Magic writes every drawn finger as a device and the
+whole-IP runs pay for each (see the simulation time). The core is larger
+than aimed at. Its shared nets rise and run in the order of their names,
+which puts PH2 beside V1N and g1 beside XP; that order is the cause of
+the DC shift above and is to be redrawn by kind.
 
 ## Tools and set-up
 
@@ -234,6 +257,7 @@ core first. Other targets:
 | `make layout` | draws `core` into `build/layout/core.gds`, with its LVS netlist (the schematic less its wire and bottom-plate estimates) |
 | `make extract` | extracts the drawn core into `build/extracted/core.spice` and checks each MIM against its drawn area |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make own-checks` | the modulator (and test mode, where `OWN_TESTMODE_CORNERS` names corners) again with each of three named simulator settings, at the corners where the signed run stopped, outside CI |
 | `make testmode`, `make logic-tb` | the test-mode bench at tt, and the averaging logic's own testbench |
 
 `make model` stops with an error until the model exists.
@@ -241,57 +265,58 @@ core first. Other targets:
 ## Simulation time
 
 The whole modulator has 799 MOS devices, 70 rppd resistors and 76 cap_cmim
-capacitors. Its time points per clock cycle set the cost of the two long
-benches, so we count them on every change of the benches. The long decks
-set `xtrtol=5` and KLU (a whole run with `xtrtol=7` stopped nine of the
-twelve long runs with "timestep too small", against five at `xtrtol=5`),
-and the averaging logic prints every tenth cycle, which `make sim-typ`
-shows while it runs.
+capacitors on the schematic; with the core's extraction in place it has
+852 MOS devices, as Magic writes each drawn finger as its own device. Its
+time points per clock cycle set the cost of the two long benches, so we
+count them on every change of the benches. The long decks set `xtrtol=5`
+and KLU (a whole run with `xtrtol=7` stopped nine of the twelve long runs
+with "timestep too small", against five at `xtrtol=5`), and the averaging
+logic prints every tenth cycle, which `make sim-typ` shows while it runs.
 
 | run (clean-clone `.ci/run` unless marked) | points a cycle | wall time, one thread, beside the other runs |
 |---|---|---|
-| `modulator`, tt and ff_hot (221 cycles) | 720, 696 (whole run) | 78, 76 min |
-| `testmode`, tt samples 1, 2, 3 (118 cycles) | 674, 679, 675 (whole run) | 42, 43, 40 min |
-| `testmode`, ff_hot samples 1, 2, 3 (118 cycles) | 641, 645, 643 (whole run) | 37, 37, 36 min |
-| earlier run: `modulator`, tt (221 cycles) | 657 (after settling) | 55 min |
-| first circuit: `modulator`, tt, trtol 1 | 886 (after settling) | 51 min |
+| `modulator`, tt and ff_hot (221 cycles), extracted core | 717, 694 (whole run) | 82.0, 78.8 min |
+| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 670, 676, 669 | 41.3, 40.8, 40.6 min |
+| `testmode`, ss_cold samples 1, 2, 3 | 696, 705, 701 | 40.2, 40.2, 40.9 min |
+| `testmode`, ff_hot samples 1, 2, 3 | 640, 645, 643 | 33.0, 33.2, 32.6 min |
+| earlier run: `modulator`, tt and ff_hot, schematic core | 720, 696 | 78, 76 min |
+| earlier run: `testmode`, tt, 118 cycles, schematic core | 674, 679, 675 | 42, 43, 40 min |
 
-The points a cycle of the present runs are ngspice's data rows over the
-cycles simulated, the supply ramp included; the wall times are of runs that
-shared eight cores with eleven others.
+The points a cycle are ngspice's data rows over the cycles simulated, the
+supply ramp included; the wall times run from the deck's writing to its
+last data row.
 
-About 450 of the 600 points of a modulator cycle fall in the first 10 ns
-of PH1 and in the 25 ns from the end of PH1 to PH2D, where the clock edges,
-the boost cells, the comparators and the logic's bridges all move. The
-quiet parts run at the 2 ns cap of the `.tran` step. Most of the time goes
-into evaluating the devices (187 of 206 s in a 4 us cut of the tt
-modulator), at about 3.8 Newton iterations a point, and a quarter of the
-points are rejected by the truncation error. Neither `xtrtol=7` (8% fewer
-points) nor taking the d_cosim instance out changed this much.
+About 600 of the 700 points of a modulator cycle fall in two windows of
+about 5 and 20 ns: after the rising clock edge (PH2 ending, PH1E and PH1
+rising, the boost cells) and from the end of PH1 through PH2, PQ and PH2D
+(the comparators, the logic's bridges and the DAC). The quiet parts run at
+the 2 ns cap of the `.tran` step. Most of the time goes into evaluating
+the devices (177 of 197 s of matrix load in a 3 us cut of the tt modulator
+on the schematic core), at about 3.7 Newton iterations a point.
 
-Simulator settings do not close the gap. On 3.05 us cuts at tt, xtrtol 7
-saved 8% of the Newton iterations, chgtol of 3e-14 22% and `method=trap`
-with xtrtol 7 25%, with the same codes, but each of them stopped ss_cold
-cuts that the unchanged decks finished (see the failure notes), so the decks
-keep their settings.
+The extraction made each run slower, and we measured why on 3 us cuts of
+the tt modulator, three side by side (ngspice `rusage`): the schematic
+core took 197 s, the extraction with every drawn finger a device 261 s,
+and the extraction with the comparators' input pairs drawn as one finger,
+as they are now, 240 s. The coupling capacitors cost nothing measurable
+(all 949 couplings under 0.1 fF moved to ground: 257 s against 259 s), and
+folding the extraction's fingers back into multi-finger devices, which
+took 222 s, changes what PSP simulates (see the failure notes), so it is
+not used. Simulator settings do not close the gap either: on 3.05 us cuts
+xtrtol 7, chgtol 3e-14 and `method=trap` saved 8 to 25% of the Newton
+iterations but each stopped ss_cold cuts that the unchanged decks
+finished.
 
-`.ci/run` on a clean clone took 86 min on eight cores (5176 s), against
-the 45 minutes set, with the two configurations side by side. Three of the
-twelve long runs stopped early, against five or six before, so more of
-them ran whole, and the two modulator corners, each 76 to 78 min beside
-the test-mode samples, set the time. That run failed on one check only:
-the summing fault, then planted in the schematic's configuration, whose
-faulted tt run stopped with "timestep too small" (see the summing row
-above); the fault now sits in the drawn core's configuration, and a
-clean-clone `signoff run signoff/core.toml` catches it. With the extracted
-core in the loop each run would be slower again: a 4 us cut of the tt
-modulator took 338 s with the extraction against 221 s on the schematic
-(11,267 points against 9,775, and the device evaluation half as long
-again, as the drawn transistors carry their junctions), which would put a
-modulator corner near 90 minutes. The extraction stays out of the modulator's
-configuration until the runs are faster. The budgets in
-`signoff/wursa.toml` are 90 min for a modulator corner and 60 min for a
-test-mode sample.
+`.ci/run` on a clean clone took 82 min on eight cores (4930 s), against
+the 45 minutes set, with the two configurations side by side. The tt
+modulator sets the wall time: it runs 82 of them, from the first minute
+of the IP's configuration to its end, while the nine test-mode samples
+run in two waves beside it and the core's configuration (18 min) and the
+short benches fit in between. Its last 20 minutes shared the machine with
+three own-check runs, on cores that the CI had left free. Only the ss_cold
+modulator stopped early (0.719 us), so every other long run ran whole. The
+budgets in `signoff/wursa.toml` are 110 min for a modulator corner and
+60 min for a test-mode sample, a third over the longest measured.
 
 ## Layout of the project
 
@@ -300,9 +325,10 @@ test-mode sample.
 | `circuits/` | one block a file: `sampler`, `dac`, `ota1`, `ota2`, `core`, `clkgen`, the shared `boost` cell and the test-mode `reset_drive` (two boosted gates shared by both integrators), the wrappers `integrator1`, `integrator2` and the top `wursa` |
 | `layout/` | the core's gdstk script, its kit and netlist helpers, the MIM area check and the picture |
 | `rtl/`, `tb/` | the averaging logic, its testbench and the d_cosim wrapper |
-| `benches/` | the ngspice decks of the rows and their post scripts |
+| `benches/` | the ngspice decks of the rows, their post scripts, and the generators of the test-mode staircase and of the own checks' variant decks |
 | `wursa/` | device tables and the measurement code (raw-file reader, SNDR and SFDR, transition finder, cycle records) |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code and the bench generators, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
-| `crossings/` | the configurations of the crossings (the blocks' schematics, and the extracted core), outside CI |
+| `crossings/` | the configuration of the crossings (the blocks' schematics and the extracted core), outside CI |
+| `own/` | the configuration of the own checks, outside CI |
 | `doc/` | the design review table, the design failures, the crossings and the layout picture |

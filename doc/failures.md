@@ -526,6 +526,11 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   of the twelve long runs stopped early, so the modulator corners ran
   whole beside nine test-mode samples and took 76 and 78 min each, against
   the 90 min budget of a corner (720 and 696 points a cycle over the run).
+- With the extracted core in every whole-IP run (see the next note) and
+  the test-mode staircase trimmed from 118 to 105 cycles, the clean-clone
+  run took 82 min: the tt modulator alone ran 82.0 min (717 points a
+  cycle), and the nine test-mode samples, which now all run through, 33
+  to 41 min each in two waves beside it.
 
 
 ## ota1 out of output range at the fast corner
@@ -683,3 +688,58 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   patched netlist is drawn again and extracted; there its runs end and read
   39.5, 39.7 and 40.9% with 14 codes wrong (`signoff sim` of `summing` in
   `signoff/core.toml` on a patched copy).
+
+## Extracted core a third slower in the whole-IP runs
+
+- Seen: with the drawn core's extraction in the loop, a 3 us cut of the tt
+  modulator took 261 s against 197 s on the schematic (three cuts side by
+  side, ngspice `rusage`), with 4.5% more Newton iterations and the matrix
+  load a third longer (229 s against 177 s).
+- Cause: Magic writes each drawn finger as a device of its own, 395
+  transistors against the schematic's 314 with their finger counts. The
+  2,762 capacitors cost nothing measurable: the same cut with every
+  coupling under 0.1 fF moved to ground took 257 s, and under 1 fF 273 s.
+- Tried: folding the fingers that share all four terminals back into one
+  device with ng, keeping every capacitor and summed junction (222 s). PSP
+  does not take a folded device as its fingers: a 3/0.5 um pair of two
+  fingers showed 0.6 fF less gate capacitance folded at every gate voltage,
+  and the extracted summing gain error at tt moved from 0.86 to 1.20%. Not
+  kept, because it changes what is simulated.
+- Fix: the comparators' four input pairs are drawn with one 3 um finger
+  each, which fits the rows of their 15.75 um tails. The extraction holds
+  367 transistors and the cut takes 240 s (22% over the schematic). The
+  extracted core reads 0.85, 1.03 and 1.03% for the summing gain error and
+  5.36, 6.54 and 4.17 for the strobe gain at tt, ss_cold and ff_hot
+  (`signoff sim` of `summing` and `comparator` in `signoff/core.toml`),
+  against 0.86, 1.03, 1.02% and 5.40, 6.61, 4.18 with two fingers.
+
+## DC mean shifted by a clock coupled into one side of V1 (open)
+
+- Seen: with the extracted core in the loop the modulator's mean code at
+  +0.3 V rose from 0.3771 and 0.3757 (schematic core) to 0.3843 at tt and
+  0.3857 at ff_hot (clean-clone `.ci/run`), over the limit at ff_hot. The
+  200-cycle means are not window noise: over eight 25-cycle windows of the
+  same runs, each corrected for its change of V1 (mean(y) plus 1.24
+  times the change of V1 in volts over the cycles), tt reads 0.3842 to
+  0.3843 and ff_hot 0.3850 to 0.3852.
+- Cause: Magic finds 16.1 fF from PH2 to V1N and 0.03 fF to V1P. The
+  core's shared nets are ordered by name in the riser column and in each
+  channel, so wherever a channel holds PH2 and V1N but neither PQ nor the
+  decisions, their tracks lie side by side. Each PH2 edge then moves the
+  first integrator's output on one side only, and the charge it sends
+  through Cint1 reads as an input offset of about 7 mV. On 45-cycle cuts
+  of the tt deck (ngspice alone, the same estimate over cycles 20 to 45)
+  the extraction reads 0.3842, the schematic core 0.3761, the extraction
+  less its 294 capacitors on the phases and boosted gates 0.3762, less the
+  two capacitors from PH2 to V1P and V1N alone 0.3760, and less the 10.6 fF
+  from g1 to XP (0.15 fF to XN) alone 0.3842.
+- Tried, outside the product: the shared nets ordered by kind (phases and
+  boosted gates, decisions, steady nets, then the sum's inputs) with two
+  free tracks between kinds, in the riser column and in every channel.
+  PH2 to V1P and V1N falls under 0.5 fF each and g1 to XP and XN to 0.47
+  and 0.46 fF; the core grows to 425.9 by 326.1 um and stays DRC and LVS
+  clean. The summing node wn gains 8 fF of wiring over wp (153.9 against
+  145.6 fF), and the extracted summing gain error reads 0.58, 0.85 and
+  1.40% at tt, ss_cold and ff_hot, so the channels need balancing before
+  this goes in. On 45-cycle cuts with that trial core the mean reads
+  0.3761 at tt and 0.3762 at ff_hot, the schematic core's figure.
