@@ -314,7 +314,10 @@ of the IP's configuration to its end, while the nine test-mode samples
 run in two waves beside it and the core's configuration (18 min) and the
 short benches fit in between. Its last 20 minutes shared the machine with
 three own-check runs, on cores that the CI had left free. Only the ss_cold
-modulator stopped early (0.719 us), so every other long run ran whole. The
+modulator stopped early (0.719 us), so every other long run ran whole. A
+second clean-clone run of the same circuit and benches, alone on the
+machine, took 73 min (4374 s): the tt modulator 72.7 min, the test-mode
+samples 28 to 37 min, with the same figures and the same stop. The
 budgets in `signoff/wursa.toml` are 110 min for a modulator corner and
 60 min for a test-mode sample, a third over the longest measured.
 
