@@ -60,17 +60,16 @@ crossings: rtl layout
 # OWN CHECKS
 # Each long bench again with one named simulator setting, at the corners
 # where the signed run stopped with "timestep too small"; outside CI.
-VARIANTS := xtrtol4 cshunt16 cshunt17
 OWN_MODULATOR_CORNERS ?= ss_cold
 OWN_TESTMODE_CORNERS ?=
 
 own-checks: rtl layout benches/testmode_ramp.inc
-	$(PYTHON) benches/make_variants.py
 	@mkdir -p build/own
-	@pids=""; for variant in $(VARIANTS); do \
+	@variants=$$($(PYTHON) benches/make_variants.py) || exit 1; pids=""; \
+	for variant in $$variants; do \
 		for pair in modulator:$(OWN_MODULATOR_CORNERS) testmode:$(OWN_TESTMODE_CORNERS); do \
 			bench=$${pair%%:*}; corners=$${pair#*:}; [ -n "$$corners" ] || continue; \
-			$(SIGNOFF) sim own/wursa.toml $${bench}_$$variant --corner $$corners \
+			$(SIGNOFF) sim build/variants/own.toml $${bench}_$$variant --corner $$corners \
 				--out build/own/$${bench}_$$variant > build/own/$${bench}_$$variant.log 2>&1 & pids="$$pids $$!"; \
 		done; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \

@@ -240,8 +240,8 @@ started from and the run that now covers it.
        ``signoff/pending`` with the stop named. Its own check is the same bench
        as a variant deck with one named setting (``set xtrtol=4``,
        ``.options cshunt=1e-16`` or ``1e-17``, written by
-       ``benches/make_variants.py``), run through ``signoff sim`` of
-       ``own/wursa.toml`` at the corner that stopped.
+       ``benches/make_variants.py`` with its configuration), run through
+       ``signoff sim`` at the corner that stopped.
      - ``clkgen`` (``pq_width_ns``); the ``tool:`` rows of ``signoff/pending``
        and their own checks (``make own-checks``); the stop times in the failure
        notes

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -25,3 +26,16 @@ def test_each_variant_changes_one_setting(bench):
 def test_a_deck_without_the_setting_is_refused():
     with pytest.raises(SystemExit, match="xtrtol"):
         make_variants.variant("* deck\n.options klu\n.end\n", "set xtrtol=4", None)
+
+
+def test_own_rows_take_the_locked_limits():
+    signed = tomllib.loads(Path("signoff/wursa.toml").read_text())
+    limits = tomllib.loads(Path("signoff/wursa.limits.toml").read_text())
+    own = tomllib.loads(make_variants.configuration(signed, limits))
+    locked = {row["name"]: row for row in limits["spec"]}
+    rows = own["spec"]
+    assert len(rows) == len(make_variants.ROWS) * len(make_variants.VARIANTS)
+    for row in rows:
+        name = next(one for one in make_variants.ROWS if row["name"].startswith(f"own_{one}_"))
+        for key in make_variants.ROW_KEYS:
+            assert row.get(key) == locked[name].get(key)

@@ -98,9 +98,9 @@ modulator stopped at 3.05 us and the three ss_cold test-mode samples at
 run through. The rows that the ss_cold modulator leaves without a figure,
 `dc_mean` and `startup`, are `tool:` rows in `signoff/pending`. Their own
 checks run the same deck with one named setting at ss_cold
-(`benches/make_variants.py` writes the variants, `own/wursa.toml` lists
-them, `make own-checks` runs them through `signoff sim`); they are not
-signed off.
+(`benches/make_variants.py` writes the variants and their configuration,
+`build/variants/own.toml`, with the locked rows' limits; `make own-checks`
+runs them through `signoff sim`); they are not signed off.
 
 At ss_cold the variant with `set xtrtol=4` and the one with
 `.options cshunt=1e-16` both run through, read a mean of 0.3814 and take 7
@@ -333,5 +333,4 @@ budgets in `signoff/wursa.toml` are 110 min for a modulator corner and
 | `tests/` | pytest tests of the measurement code and the bench generators, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the IP and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings (the blocks' schematics and the extracted core), outside CI |
-| `own/` | the configuration of the own checks, outside CI |
 | `doc/` | the design review table, the design failures, the crossings and the layout picture |
