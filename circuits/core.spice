@@ -56,12 +56,6 @@ xs2 qb qp q VDD VSS sg13g2_nand2_1
 xo T q VDD VSS sg13g2_buf_1
 .ends core_comparator
 
-* TRANSMISSION GATE
-.subckt core_tg A B EN ENB VDD VSS wn=4u wp=8u
-xn A EN B VSS sg13_lv_nmos w={wn} l=0.13u ng=2
-xp A ENB B VDD sg13_lv_pmos w={wp} l=0.13u ng=2
-.ends core_tg
-
 * SUMMING BRANCH
 * Cs_P and Cc_P share the bottom plate BP, and the Cc top plates cross to the
 * opposite input in PH1. PH2 ties both bottom plates to VCM. G1 and G2 are the
@@ -71,57 +65,57 @@ xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
 xccp cp BP cap_cmim w=7.87u l=7.87u                   $ Cc 94 fF, 4Cc close to the extracted Cp with the comparators clocked
 xccn cn BN cap_cmim w=7.87u l=7.87u
-cbsp BP VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
-cbsn BN VSS 18f                  $ bottom-plate estimate, plate and wiring as extracted
-cbpn BP BN 31f                   $ bottom-plate estimate, the two plates' tracks side by side
-cwcp cp VSS 8f                   $ wire estimate, Cc plate to its switches
-cwcn cn VSS 9f                   $ wire estimate, Cc plate to its switches
+cbsp BP VSS 24f                  $ bottom-plate estimate, plate and wiring as extracted
+cbsn BN VSS 25f                  $ bottom-plate estimate, plate and wiring as extracted
+cbpn BP BN 28f                   $ bottom-plate estimate, the two plates' tracks side by side
+cwcp cp VSS 7f                   $ wire estimate, Cc plate to its switches
+cwcn cn VSS 8f                   $ wire estimate, Cc plate to its switches
 cwcc cp cn 5f                    $ wire estimate, the two Cc plates
-cwsn WP BN 3.6f                  $ wire estimate, summing track over its own Cs bottom plate
-cwsp WN BP 3.2f                  $ wire estimate, as cwsn
-cwxp WP BP 0.9f                  $ wire estimate, summing track beside the other plate
-cwxn WN BN 1.2f                  $ wire estimate, as cwxp
+cwsn WP BN 3.4f                  $ wire estimate, summing track over its own Cs bottom plate
+cwsp WN BP 3.3f                  $ wire estimate, as cwsn
+cwxp WP BP 1.3f                  $ wire estimate, summing track beside the other plate
+cwxn WN BN 1.7f                  $ wire estimate, as cwxp
 cwpc WP cn 1.2f                  $ wire estimate, summing track beside the Cc plates
-cwnc WN cp 1.4f                  $ wire estimate, as cwpc
+cwnc WN cp 1.5f                  $ wire estimate, as cwpc
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ 750 ohm at 3 kohm um, tau 0.35 ns on Cs
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcp1 cp G1 BN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    $ half the junction of the X branch's gates on each Cc plate
+xcp1 cp G1 BN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 2 kohm, tau 0.2 ns on Cc
 xcn1 cn G1 BP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 xcp2 cp G2 WN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 xcn2 cn G2 WP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 .ends core_branch
 
 * INPUT BRANCH
-* The X plates reach 0.2 and 1.0 V, so the Cc top plates swing from about
-* -0.25 to 1.45 V. Their switches stay transmission gates to keep a boosted
-* gate off that oxide.
-.subckt core_branch_x BP BN WP WN VCM G2 PH1 PH1B PH2 PH2B VDD VSS
+* The X plates reach 0.2 and 1.0 V, so each Cc plate's PH1 switch takes a
+* constant-VGS gate lifted from the input it passes, GP from BP and GN from BN.
+* In PH2 the plates go to the summing nodes through G2, as in core_branch. Each
+* PH2 switch turns on as G2 rises, before xvp and xvn move the bottom plates, so
+* a plate stays near its summing node while its gate is boosted.
+.subckt core_branch_x BP BN WP WN VCM GP GN G2 VDD VSS
 xcsp WN BP cap_cmim w=17.0u l=17.0u                   $ Cs 436 fF
 xcsn WP BN cap_cmim w=17.0u l=17.0u
-* Cc is 5 fF below core_branch's because the transmission gates put about
-* 5 fF more wiring on each Cc plate, which adds to this branch's gain alone.
-xccp cp BP cap_cmim w=7.62u l=7.62u                   $ Cc 88 fF
-xccn cn BN cap_cmim w=7.62u l=7.62u
-cbsp BP VSS 44f                  $ bottom-plate estimate, plate and port wiring as extracted
-cbsn BN VSS 58f                  $ bottom-plate estimate, plate and port wiring as extracted
-cbpn BP BN 19f                   $ bottom-plate estimate, the two port risers
-cwcp cp VSS 14f                  $ wire estimate, Cc plate to its transmission gates
-cwcn cn VSS 15f                  $ wire estimate, Cc plate to its transmission gates
-cwcc cp cn 8f                    $ wire estimate, the two Cc plates
-cwsn WP BN 3.3f                  $ wire estimate, summing track over its own Cs bottom plate
-cwsp WN BP 3.3f                  $ wire estimate, as cwsn
-cwxp WP BP 1.5f                  $ wire estimate, summing track beside the other plate
-cwxn WN BN 1.6f                  $ wire estimate, as cwxp
-cwpc WP cn 4.0f                  $ wire estimate, summing track beside the transmission gates
-cwnc WN cp 4.7f                  $ wire estimate, as cwpc
+xccp cp BP cap_cmim w=7.92u l=7.92u                   $ Cc 95 fF, 1 fF above core_branch's to match the other branches' gain on the extraction
+xccn cn BN cap_cmim w=7.92u l=7.92u
+cbsp BP VSS 22f                  $ bottom-plate estimate, plate and port wiring as extracted
+cbsn BN VSS 19f                  $ bottom-plate estimate, plate and port wiring as extracted
+cbpn BP BN 7f                    $ bottom-plate estimate, the two port risers
+cwcp cp VSS 13f                  $ wire estimate, Cc plate to its switches
+cwcn cn VSS 9f                   $ wire estimate, Cc plate to its switches
+cwcc cp cn 5f                    $ wire estimate, the two Cc plates
+cwsn WP BN 3.2f                  $ wire estimate, summing track over its own Cs bottom plate
+cwsp WN BP 3.2f                  $ wire estimate, as cwsn
+cwxp WP BP 1.0f                  $ wire estimate, summing track beside the other plate
+cwxn WN BN 1.3f                  $ wire estimate, as cwxp
+cwpc WP cn 1.5f                  $ wire estimate, summing track beside the Cc plates
+cwnc WN cp 1.5f                  $ wire estimate, as cwpc
 
 xvp BP G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2      $ as in core_branch
 xvn BN G2 VCM VSS sg13_lv_nmos w=4u l=0.13u ng=2
-xcp1 cp BN PH1 PH1B VDD VSS core_tg wn=2u wp=4u       $ settles Cc within the strobe delay at ss_cold
-xcn1 cn BP PH1 PH1B VDD VSS core_tg wn=2u wp=4u
-xcp2 cp WN PH2 PH2B VDD VSS core_tg wn=2u wp=4u
-xcn2 cn WP PH2 PH2B VDD VSS core_tg wn=2u wp=4u
+xcp1 cp GN BN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1    $ as in core_branch, so every branch has one junction and one charge injection on its Cc plates
+xcn1 cn GP BP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xcp2 cp G2 WN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xcn2 cn G2 WP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 .ends core_branch_x
 
 * GATE BOOST
@@ -154,13 +148,13 @@ xinput VCM GATE boost_bottom VSS sg13_lv_nmos w=2u l=0.13u ng=1   $ lifts twice 
 .subckt core XP XN V1P V1N V2P V2N VREFP VREFM VCM IBIAS PH1 PH2 PQ T1 T2 T3 T4 T5 T6 T7 VDD VSS
 
 * PHASES
-xi1 ph1b PH1 VDD VSS sg13g2_inv_1
-xi2 ph2b PH2 VDD VSS sg13g2_inv_1
 xboost1 g1 PH1 VCM VDD VSS core_boost                   $ 25 um of switch gates and their wiring
-xboost2 g2 PH2 VCM VDD VSS core_boost                   $ 41 um of switch gates and their wiring
+xboost2 g2 PH2 VCM VDD VSS core_boost                   $ 44 um of switch gates and their wiring
+xboostxp gxp PH1 XP VDD VSS boost                       $ one Cc switch of the X branch, lifted from XP
+xboostxn gxn PH1 XN VDD VSS boost                       $ as xboostxp, from XN
 
 * SUMMING NETWORK
-xbx XP XN wp wn VCM g2 PH1 ph1b PH2 ph2b VDD VSS core_branch_x
+xbx XP XN wp wn VCM gxp gxn g2 VDD VSS core_branch_x
 xba1 b1p1 b1n1 wp wn VCM g1 g2 VDD VSS core_branch
 xba2 b1p2 b1n2 wp wn VCM g1 g2 VDD VSS core_branch
 xbb b2p b2n wp wn VCM g1 g2 VDD VSS core_branch
@@ -176,22 +170,20 @@ xrp wp g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1      $ tau 3 ns on the 1.9 pF o
 xrn wn g1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Part of Cp is MIM so that 4Cc - Cp follows the capacitor corner.
-xcpp wp VSS cap_cmim w=8.1u l=8.1u                    $ 100 fF, centres the gain error of the extracted core and the schematic
-xcpn wn VSS cap_cmim w=8.1u l=8.1u
-cwp wp VSS 77f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
-cwn wn VSS 83f                                         $ wire estimate, as cwp
-cww wp wn 15.7f                                        $ wire estimate, the two summing tracks
-cwpg wp g2 2.7f                                        $ wire estimate, summing track beside the boosted gate
-cwng wn g2 3.0f                                        $ wire estimate, as cwpg
-cwpv wp VCM 3.7f                                       $ wire estimate, summing track beside VCM
+xcpp wp VSS cap_cmim w=8.58u l=8.58u                  $ 112 fF, centres the extracted core's gain error over the corners
+xcpn wn VSS cap_cmim w=8.58u l=8.58u
+cwp wp VSS 72f                                         $ wire estimate, Cs plates, branch channel, seven preamp taps and the extraction's small couplings
+cwn wn VSS 79f                                         $ wire estimate, as cwp
+cww wp wn 15.3f                                        $ wire estimate, the two summing tracks
+cwpg wp g2 3.8f                                        $ wire estimate, summing track beside the boosted gate
+cwng wn g2 4.2f                                        $ wire estimate, as cwpg
+cwpv wp VCM 3.9f                                       $ wire estimate, summing track beside VCM
 cwnv wn VCM 3.2f                                       $ wire estimate, as cwpv
-cwpp wp PH2 2.7f                                       $ wire estimate, summing track beside PH2
-cwnp wn PH2 3.1f                                       $ wire estimate, as cwpp
-cwpb wp ph2b 2.3f                                      $ wire estimate, summing track beside PH2B
-cwnb wn ph2b 3.9f                                      $ wire estimate, as cwpb
-cwg1 g1 VSS 90f                                        $ wire estimate, boosted gate across the four branches
-cwg2 g2 VSS 90f                                        $ wire estimate, as cwg1
+cwg1 g1 VSS 102f                                       $ wire estimate, boosted gate across the four branches
+cwg2 g2 VSS 100f                                       $ wire estimate, as cwg1
 cwg3 g3 VSS 77f                                        $ wire estimate, reset gate across the seven comparators
+cwgxp gxp VSS 22f                                      $ wire estimate, X branch's PH1 gate from its boost cell
+cwgxn gxn VSS 18f                                      $ wire estimate, as cwgxp
 
 * REFERENCE LADDER
 * 32 units of about 950 ohm, 30 uA from VREFP to VREFM, taps at mid +/- j Vr/32.

@@ -130,9 +130,9 @@ started from and the run that now covers it.
        VCM + VDD by the shared ``boost`` cell (core, integrator2, both CMFBs, the
        test-mode resets). The test-mode resets run as two switches, one boosted in
        each phase, so every boosted gate is refreshed each cycle. The X branch's Cc
-       cross switches, whose plates swing past the oxide limit, stay transmission
-       gates, and the CMFB switches on CMC and vbref keep a VDD gate with their PMOS
-       half, which cancels their charge injection.
+       cross switches, which pass the X input in PH1, take a gate lifted from that
+       input by its own ``boost`` cell (R26), and the CMFB switches on CMC and vbref
+       keep a VDD gate with their PMOS half, which cancels their charge injection.
      - ``boost_gate_level`` at ss_cold and ``boost_gate_source`` at every corner
        (``boost`` bench); ``summing_gain_error`` and ``startup`` at every corner;
        the crossings
@@ -280,3 +280,9 @@ started from and the run that now covers it.
        the README says that the fast corner's first edge is a simulation
        artefact until the flow gives the delay at each library corner.
      - README; ``flow_slack_slow``, ``flow_slack_fast`` (pending with the flow)
+   * - R26
+     - X alone at 0.125 V read 4% low at ss_cold: the X branch's Cc gates
+       settle after PQ, and no pair below 0.5 V counted.
+     - serious
+     - NMOS Cc switches, PH1 gates lifted from X, single-branch cases.
+     - ``summing_gain_error``; crossings

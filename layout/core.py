@@ -19,7 +19,7 @@ PAD_M1 = 0.31        # Metal1 area 0.09 um2
 RISERS = {}          # nets that rise beside their own instance
 PROBLEMS = []        # devices that do not fit their rows
 QUIET = {"wp", "wn"}  # summing nodes: on Metal4, 1.5 um clear of every other track
-GUARDED = {"g1", "g2", "g3", "ph1b", "ph2b", "XP", "XN"}  # boosted gates, phases, X plates: a free track each side
+GUARDED = {"g1", "g2", "g3", "gxp", "gxn", "XP", "XN"}  # boosted gates, X plates: a free track each side
 DELAY = "ph2_rc"      # RC node of the preamplifier release
 SPACED = {"op", "on", "s1a", "s1b", "s2a", "s2b", "cp", "cn"}  # preamplifier outputs and sources, Cc plates: 1 um clear
 GAP = 0.8            # Activ to the next device's gate pad
@@ -391,12 +391,14 @@ def draw(devices, library, ports):
 
     # BOOST
     # Each boost cell has its capacitor in the decoupling row and its switches
-    # beside the ladder. The boosted gates rise at the left edge.
-    for name in instances:
-        if name.startswith("xboost"):
-            aligned([decap, ladder])
-            boost([decap, ladder, ladder, ladder], devices, name, library)
-            local_risers([decap, ladder], name)
+    # beside the ladder. The boosted gates rise at the left edge. The cells that
+    # lift from X go first, because the release net rst runs from xboost3 to
+    # the delay right of the ladder and would otherwise pass their switches.
+    boosts = [name for name in instances if name.startswith("xboost")]
+    for name in sorted(boosts, key=lambda name: name[-1].isdigit()):
+        aligned([decap, ladder])
+        boost([decap, ladder, ladder, ladder], devices, name, library)
+        local_risers([decap, ladder], name)
 
     # DECOUPLING
     for device in top_level:
@@ -436,7 +438,10 @@ def draw(devices, library, ports):
     # column of its own, so its plates' nets never reach the left edge.
     # The lower capacitor row is drawn upside down, so both rows and the
     # switches on the summing nodes share one channel and wp and wn run once.
+    # The branch fed from the ports goes first, so that the X plates and the
+    # gates lifted from them cross no other branch's plates.
     branches = [name for name in instances if name.startswith("xb") and not name.startswith("xboost")]
+    branches.sort(key=lambda name: not set(devices[f"{name}/xcsp"].nets[1:2]) & set(ports))
     branch_rows = [Row("branch0", 11.5), Row("branch1", 11.0)]
     branch_rows[0].into = branch_rows[1]
     switch_n, switch_p = Row("switch_n", 5.0), Row("switch_p", 5.0)
@@ -474,9 +479,6 @@ def draw(devices, library, ports):
     switch_n.skip(1.0)
     stdcell_group(switch_n, library, [device for device in top_level if device.model.startswith("sg13g2_") and device not in delay])
 
-    # INVERTED PHASES
-    local_risers(block, "", {"ph1b", "ph2b"})
-
     # COMPARATORS
     rows_q = [Row("preamp", 17.0), Row("loads", 40.0), Row("wells", 13.0), Row("latch", 5.0)]
     for name in instances:
@@ -501,7 +503,9 @@ def assemble(rows, ports, top_name="core"):
             rows_of[net].add(row.name)
     shared = sorted(net for net, names in rows_of.items() if len(names) > 1 or net in ports)
     shared += [port for port in ports if port not in shared]
-    left_side = [net for net in shared if net not in RISERS]
+    # VSS takes the last shared track of each channel, next to the local lanes,
+    # so that it shields the local nets from the boosted gates and phases.
+    left_side = sorted((net for net in shared if net not in RISERS), key=lambda net: net == "VSS")
     riser_x, x = {}, -1.0
     for net in left_side:
         x -= 2 * PITCH if guarded(net) else 0

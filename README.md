@@ -12,7 +12,9 @@ delta-sigma AD modulator" (sections 2.1 and 2.2).
 Every block is transistors on `sg13_lv`, the data-weighted averaging runs in
 the loop as SystemVerilog through d_cosim, and every switch that passes a
 level near VCM is an NMOS with its gate boosted to VCM + VDD by one shared
-cell, `boost`. The core (summing network, seven comparators and their
+cell, `boost`. The same cell, lifting from XP and XN instead of VCM, gives
+the X branch's Cc switches a constant gate-source voltage while they pass
+the input in PH1. The core (summing network, seven comparators and their
 ladder) is drawn with a short gdstk script on the kit's PCells, and is DRC
 and LVS clean. Its extraction is in every run of the IP's configuration
 that holds the core, the modulator and test mode among them, and is
@@ -183,7 +185,8 @@ KLayout PCells, one at a time, in hand-placed rows:
 - the four summing branches, with Cs in four units and Cc in two per side,
   common-centroid over two rows with dummies. The lower row is drawn upside
   down, so that both rows and the switches on the summing nodes share one
-  channel.
+  channel. The X branch is drawn first, at the left, so that the X plates
+  and the gates lifted from them cross no other branch.
 - the seven comparators side by side, each as two mirrored halves (the
   devices on ON's side left, those on OP's side right) with the risers of
   the outputs and of the loads' mid-point between the halves. Each
@@ -191,26 +194,30 @@ KLayout PCells, one at a time, in hand-placed rows:
   the PMOS loads with the NMOS reset, the StrongARM latch with its PMOS and
   the SR latch, and the rhigh loads on top, whose pins face the others.
 - the 32 unit rppd of the ladder, with two dummies at each end.
-- the seven 1 pF tap capacitors in the row below the ladder, beside the two
-  boost capacitors.
+- the seven 1 pF tap capacitors in the row below the ladder, beside the
+  capacitors of the five boost cells. The two cells that lift from X are
+  drawn first, at the left, so that the release net of the preamplifiers,
+  which runs from the third boost cell to the delay right of the ladder,
+  passes none of their switches.
 
 The summing nodes, boosted gates, Cc plates and preamplifier outputs keep a
 free track on either side of their own, and the guarded nets that rise in
 the middle take the lowest tracks of each channel, so no pin's drop reaches
-down beside a riser that ends there.
+down beside a riser that ends there. VSS takes the last shared track of
+each channel, between the shared nets and the local ones.
 
 ![drawn core](doc/core_layout.png)
 
 | figure | value | run |
 |---|---|---|
-| size | 420.9 by 308.1 um (1.297e5 um2), against 200 by 200 um aimed at | `make layout` |
+| size | 445.3 by 293.6 um (1.307e5 um2), against 200 by 200 um aimed at | `make layout` |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | `signoff run signoff/core.toml` |
-| Cs, Cc, Cp extracted against drawn | 438.94, 94.69 (88.88 in the X branch), 99.71 fF against 436.22, 94.16 (88.32), 99.71 fF in the schematic, within 0.7% | `make extract` |
-| wiring on the summing nodes wp, wn | 138.7, 146.1 fF, 15.5 fF of it between them | `make extract` |
-| wiring on the boosted gates g1, g2 | 91.2, 90.8 fF | `make extract` |
+| Cs, Cc, Cp extracted against drawn | 438.94, 94.69 (95.87 in the X branch), 111.80 fF against 436.22, 94.16 (95.36), 111.80 fF in the schematic, within 0.7% | `make extract` |
+| wiring on the summing nodes wp, wn | 127.5, 133.5 fF, 15.3 fF of it between them | `make extract` |
+| wiring on the boosted gates g1, g2, and on the X branch's gates gxp, gxn | 107.3, 112.9, 26.7, 22.7 fF | `make extract` |
 | wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.6, 20.5, 7.8, 8.4, 21.3, 17.4 fF | `make extract` |
-| wiring on the reset gate g3 | 76.2 fF | `make extract` |
-| couplings from the phases to one side of a pair | PH2 to V1N 16.1 fF (0.03 fF to V1P), g1 to XP 10.6 fF (0.15 fF to XN) | `make extract` |
+| wiring on the reset gate g3 | 82.1 fF | `make extract` |
+| couplings from the phases to one side of a pair | PH2 to V1P and V1N none, g1 to XP 5.5 fF (0.24 fF to XN), g2 to the X branch's Cc plates 0.38 and 0.13 fF | `make extract` |
 | summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.85, 1.03, 1.03% with no code wrong | `signoff run signoff/core.toml` |
 | preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.36, 6.54, 4.17 with every case right | `signoff run signoff/core.toml` |
 | planted faults `tap_via_missing`, `cc_same_side` | caught by LVS and by `summing_gain_error` | `signoff run signoff/core.toml` |
@@ -224,8 +231,9 @@ with the schematic's finger count; the comparators' input pairs have one
 finger each, because Magic writes every drawn finger as a device and the
 whole-IP runs pay for each (see the simulation time). The core is larger
 than aimed at. Its shared nets rise and run in the order of their names,
-which puts PH2 beside V1N and g1 beside XP; that order is the cause of
-the DC shift above and is to be redrawn by kind.
+which puts g1 beside XP and leaves the couplings of one side listed in the
+table. The one from PH2 to V1N, which caused the DC shift above, is gone
+since the X branch lost its inverted phases.
 
 ## Tools and set-up
 

@@ -743,3 +743,54 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   1.40% at tt, ss_cold and ff_hot, so the channels need balancing before
   this goes in. On 45-cycle cuts with that trial core the mean reads
   0.3761 at tt and 0.3762 at ff_hot, the schematic core's figure.
+
+## X branch's Cc switches slow at ss_cold, and the branches' gains apart
+
+- Seen: with the summing cases extended to each branch alone (X at
+  +-0.125, 0.25 and 0.375 V, V1 at +-0.125 and 0.25 V, V2 at +-0.25 and
+  0.5 V) and every pair counted, the extracted core read 5.05, 6.70 and
+  6.56% at tt, ss_cold and ff_hot (`signoff sim` of `summing` in
+  `signoff/core.toml`). X alone at 0.125 V read a gain of 0.9595 at
+  ss_cold, and the pair W = 0.11 V, where X = -0.3 V and 2 V1 = 0.3 V
+  nearly cancel, read 0.9495, 1.0670 and 0.9344.
+- Cause: two. At ss_cold the X branch's PH2 transmission gates (2 and
+  4 um on PH2 and PH2B) barely conduct near VCM, so its Cc charge arrives
+  with a time constant near 8 ns. Read 4 ns before the end of PH2 instead
+  of at PQ, the same cases gave 1.0110 for X alone and 1.0039 for V1
+  alone. At every corner the X branch's gain also stood 1.3 to 2.1% above
+  the others (1.0133 against 0.9947 at tt) and fell by 0.6% from 0.125 to
+  0.8 V, because the charge that a transmission gate leaves on a plate
+  follows the plate's voltage. The bench's X switch, a transmission gate
+  in place of the sampler, added the same kind of charge on the X plates.
+- Tried, on the extraction with its netlist edited: the PH2 gates three
+  times as wide settled at ss_cold but widened the gap at tt to 2.8%; the
+  X branch's Cc switches as NMOS on g1 and g2, as in the other branches,
+  left 0.7 to 1.2% with the transmission gate on X and 0.1 to 0.3% with an
+  ideal X switch opening with g1; an ideal constant-VGS gate on the PH1
+  switches with the real samplers on X left the X branch 0.3% low at
+  every corner.
+- Fix: the X branch's PH1 Cc switches are 1.5 um NMOS whose gates two
+  `boost` cells lift from XP and XN, its PH2 switches 1.5 um NMOS on g2,
+  as in the other branches, and the summing bench drives X through the
+  IP's samplers. With Cc at 94 fF and the MIM part of Cp at 100 fF the
+  redrawn core read 1.76, 2.53 and 1.28%, the X branch 0.46% below the
+  others at each corner; with the X branch's Cc at 96 fF and the MIM part
+  of Cp at 112 fF it read 0.16, 0.84 and 0.87%.
+- Three layout faults of that first redraw, each from the new nets:
+  the new cells sat under the release net rst (22 fF more on it), so the
+  preamplifiers were released 0.1 to 0.2 ns later and the strobe gain at
+  ff_hot fell to 4.02; gxp ran beside the other branches' P bottom plates
+  (2.1 fF each); and g2's track lay 1.5 um from the first local lane of
+  the branch channel, 2.4 fF to each N bottom plate and 1.9 fF to the X
+  branch's cp against 0.13 fF to cn. The summing node read an offset of
+  -1.3 to -2.1 mV against -0.2 mV before. The boost cells that lift from X
+  are now drawn first, the X branch is drawn first, and VSS takes the last
+  shared track of each channel, next to the local lanes. g2 then couples
+  0.2 and 0.4 fF to those nets, the offset is -0.6 to -0.8 mV, and with
+  the X branch's Cc at 95 fF the core reads 0.24, 0.74 and 1.01% (`signoff
+  sim` of `summing` in `signoff/core.toml`), with a strobe gain of 5.37,
+  6.41 and 4.20. The redraw also took PH2 away from V1N (no capacitance
+  extracted, against 16.15 fF).
+- Codes are judged where W lies at least 0.25 LSB from every threshold,
+  because in the first redraw W = 0.25 V, 0.09 LSB above one, decided 4 at
+  ff_hot in all three branches.
