@@ -286,3 +286,9 @@ started from and the run that now covers it.
      - serious
      - NMOS Cc switches, PH1 gates lifted from X, single-branch cases.
      - ``summing_gain_error``; crossings
+   * - R27
+     - The start-up figures named no supply ramp, and a faster ramp takes more
+       cycles, so a user who ramps faster and reads 8 or 9 discards too few.
+     - minor
+     - The README and the pending reason name the 1 us ramp.
+     - README results table

@@ -69,8 +69,8 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 | function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3843 | stopped | **0.3857** | extracted core | `modulator` |
 | dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3814 (xtrtol 4), 0.3814 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | power (mW) | 1.7 at tt | 1.316 | | | extracted core | `modulator` |
-| startup (cycles) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
-| startup, own checks (cycles) | 20 | | 7 (xtrtol 4), 7 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| startup (cycles after a 1 us supply ramp) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
+| startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), 7 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
 | summing_gain_error (%) | 1.5 | 0.85 | 1.04 | 1.03 | extracted core | `summing` |
 | summing_gain_error (%) | 1.5 | 0.85 | 1.03 | 1.03 | extracted core | `summing` in `signoff/core.toml` |
