@@ -122,7 +122,8 @@ ff_hot (see the failure notes); that redraw is not in the product yet.
 
 The summing row is met by the extracted core at every corner with no code
 decided wrong, in both configurations. The planted fault `cc_same_side`
-(each Cc returned to its own side's input in PH1) is planted in the drawn
+(each Cc of the V1 and V2 branches returned to its own side's input in
+PH1) is planted in the drawn
 core's configuration, where the patched netlist is drawn and extracted:
 in the clean-clone run it reads 39.5, 39.7 and 40.9% at tt, ss_cold and
 ff_hot with 14 codes wrong, and is caught.

@@ -794,3 +794,17 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Codes are judged where W lies at least 0.25 LSB from every threshold,
   because in the first redraw W = 0.25 V, 0.09 LSB above one, decided 4 at
   ff_hot in all three branches.
+
+## Summing fault lost to a stopped run, again
+
+- Seen: in the first clean-clone run after the X branch's redraw, the
+  planted fault `cc_same_side`, then every branch's Cc returned to its
+  own side's input, stopped its ff_hot summing run with "timestep too
+  small" at 2.256 us, so signoff counted it as not caught.
+- Cause: the stops of R22, which move with any change of the netlist.
+- Fix: the fault is planted in the V1 and V2 branches alone, a slip in
+  the one subcircuit they share. Its three runs end and read 138.2,
+  136.3 and 140.7% at tt, ss_cold and ff_hot with 6 judged codes wrong
+  (`signoff sim` of `summing` in `signoff/core.toml` on a patched copy),
+  where the pair W = 0.11 V, whose X and V1 parts nearly cancel, shows
+  the X branch's gain against the others'.
