@@ -36,7 +36,15 @@ def _pcells():
         sys.path.insert(0, str(PDK / "libs.tech/klayout/python"))
         sys.path.insert(0, str(PDK / "libs.tech/klayout/python/pycell4klayout-api/source/python"))
         import pya
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit writes each preprocessed PCell module under one fixed name in
+        # the temporary folder and deletes it after loading, so two layouts
+        # drawn at once race; this one loads from a folder of its own.
+        with tempfile.TemporaryDirectory() as folder:
+            shared, tempfile.tempdir = tempfile.tempdir, folder
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = shared
         _library = pya
     return _library
 

@@ -808,3 +808,15 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   (`signoff sim` of `summing` in `signoff/core.toml` on a patched copy),
   where the pair W = 0.11 V, whose X and V1 parts nearly cancel, shows
   the X branch's gain against the others'.
+
+## Two layouts drawn at once break the kit's PCells
+
+- Seen: in a clean-clone run the planted fault `cc_same_side` counted as
+  not caught, because its copy's `make layout` stopped while loading the
+  kit's PCells: `SVaricap_code.py` not found. The other fault's copy drew
+  its layout at the same moment.
+- Cause: the kit's PCell library writes each preprocessed module to one
+  fixed name in the temporary folder, loads it and deletes it, so two
+  processes loading it at once delete each other's files.
+- Fix: `layout/kit.py` loads the library with a temporary folder of its
+  own, and a test checks that nothing it removes lies in the shared one.
