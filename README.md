@@ -66,24 +66,24 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
-| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3843 | stopped | **0.3857** | extracted core | `modulator` |
+| function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3771 | extracted core | `modulator` |
 | dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3814 (xtrtol 4), 0.3814 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
-| power (mW) | 1.7 at tt | 1.316 | | | extracted core | `modulator` |
+| power (mW) | 1.7 at tt | 1.315 | | | extracted core | `modulator` |
 | startup (cycles after a 1 us supply ramp) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
 | startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), 7 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.85 | 1.04 | 1.03 | extracted core | `summing` |
-| summing_gain_error (%) | 1.5 | 0.85 | 1.03 | 1.03 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_variation (%, stretch) | 0.2 | 1.05 | 1.55 | 1.41 | extracted core | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.26, 0.28 | 0.17, 0.26, 0.28 | 0.25, 0.26, 0.21 | extracted core | `testmode` |
-| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | 7, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
+| summing_gain_error (%) | 1.5 | 0.23 | 0.73 | 1.02 | extracted core | `summing` |
+| summing_gain_error (%) | 1.5 | 0.24 | 0.74 | 1.01 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_variation (%, stretch) | 0.2 | 0.12 | 0.13 | **0.23** | extracted core | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.21, 0.19 | stopped, 0.19, 0.16 | 0.17, 0.21, 0.18 | extracted core | `testmode` |
+| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
 | ota1_stability (deg) | 60 | 63.9 | 66.2 | 61.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 104.1 | 102.6 | 109.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
 | ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
 | ota1_output_range (V a side) | 0.18 | 0.252 | 0.203 | 0.206 | schematic | `range` |
-| preamp_strobe_gain | 4 | 5.39 | 6.57 | 4.20 | extracted core | `comparator` |
-| preamp_strobe_gain | 4 | 5.36 | 6.54 | 4.17 | extracted core | `comparator` in `signoff/core.toml` |
+| preamp_strobe_gain | 4 | 5.41 | 6.45 | 4.22 | extracted core | `comparator` |
+| preamp_strobe_gain | 4 | 5.37 | 6.41 | 4.20 | extracted core | `comparator` in `signoff/core.toml` |
 | sampler_sfdr (dB, stretch) | 80 | 108.4 | 102.8 | stopped | schematic | `sampler` |
 | boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
 | boost_gate_source (of VDD) | 1.0 | 0.906 | 0.916 | 0.892 | schematic | `boost` |
@@ -91,14 +91,15 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 | logic_bench, logic_reset, flow rows | | not built | | | | |
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
-the failure notes): the modulator at ss_cold at 0.719 us, in the supply
-ramp, and the sampler at ff_hot at 9.18 us (a stretch row). Each stop falls
-at the same time when the deck is run again, but moves with any change of
-the circuit or the settings: with the core's schematic the ss_cold
-modulator stopped at 3.05 us and the three ss_cold test-mode samples at
-22.2, 5.40 and 2.66 us, and on the extraction all nine test-mode samples
-run through. The rows that the ss_cold modulator leaves without a figure,
-`dc_mean` and `startup`, are `tool:` rows in `signoff/pending`. Their own
+the failure notes): the modulator at ss_cold at 6.961 us, in the 31st cycle
+after the supply ramp, test mode at ss_cold in sample 1 at 0.732 us, in
+the supply ramp, and the sampler at ff_hot at 9.18 us (a stretch row).
+Each stop falls at the same time when the deck is run again, but moves
+with any change of the circuit or the settings: before the X branch's Cc
+switches were redrawn, the ss_cold modulator stopped at 0.719 us and all
+nine test-mode samples ran through. The rows that these runs leave without
+a figure, `dc_mean`, `startup`, `testmode_error` and
+`testmode_transitions`, are `tool:` rows in `signoff/pending`. Their own
 checks run the same deck with one named setting at ss_cold
 (`benches/make_variants.py` writes the variants and their configuration,
 `build/variants/own.toml`, with the locked rows' limits; `make own-checks`
@@ -110,23 +111,16 @@ cycles to start, and the one with `.options cshunt=1e-17` stops at
 1.883 us (`make own-checks`, the three side by side: 86.6 and 83.7 min for
 the two whole runs, 788 and 730 points a cycle).
 
-`dc_mean` is missed at ff_hot on the extracted core, 0.3857 against 0.385,
-and tt reads 0.3843: both sit 0.007 to 0.010 of full scale above the
-schematic core's 0.3771 and 0.3757. The cause is in the drawn core: Magic
-finds 16.1 fF from PH2 to V1N and 0.03 fF to V1P, where the two tracks run
-side by side, so each PH2 edge moves the first integrator's output on one
-side and reads as an input offset of about 7 mV. Without those two
-capacitors a 45-cycle cut of the tt deck reads 0.3760, and a trial core
-with its shared nets ordered by kind reads 0.3761 at tt and 0.3762 at
-ff_hot (see the failure notes); that redraw is not in the product yet.
-
-The summing row is met by the extracted core at every corner with no code
-decided wrong, in both configurations. The planted fault `cc_same_side`
-(each Cc of the V1 and V2 branches returned to its own side's input in
-PH1) is planted in the drawn
-core's configuration, where the patched netlist is drawn and extracted:
-in the clean-clone run it reads 39.5, 39.7 and 40.9% at tt, ss_cold and
-ff_hot with 14 codes wrong, and is caught.
+The summing row is met by the extracted core at every corner, in both
+configurations. The bench drives 30 cases, among them each branch alone
+down to 0.125 V in all, and takes the gain over every pair of opposite
+sign; of its cases it judges the code of the 20 whose W lies at least
+0.25 LSB from every threshold, and none of those is decided wrong. The
+planted fault `cc_same_side` (each Cc of the V1 and V2 branches returned
+to its own side's input in PH1) is planted in the drawn core's
+configuration, where the patched netlist is drawn and extracted: in the
+clean-clone run it reads 138.2, 136.3 and 140.7% at tt, ss_cold and ff_hot
+with 6 judged codes wrong, and is caught.
 
 Other block figures from the same runs:
 
@@ -134,12 +128,20 @@ Other block figures from the same runs:
 |---|---|---|---|---|
 | ota1, ota2 DC gain (dB) | 61.2, 54.0 | 62.7, 55.0 | 57.1, 51.7 | `stability` |
 | noise terms: sampling, integrating phase, ota1 in band (uV) | 7.25, 10.42, 5.63 | 6.10, 8.57, 4.92 | 8.91, 12.79, 6.75 | `noise` |
-| core power with clocks running, IBIAS included, extracted (uW) | 945 | 764 | 1037 | `summing` |
-| core boosted gates g1, g2, extracted (V) | 1.61, 1.58 | 1.51, 1.49 | 1.69, 1.66 | `summing` |
-| largest gate-source voltage on g1, g2, extracted (V) | 1.13, 1.13 | 1.04, 1.04 | 1.21, 1.21 | `summing` |
+| core power with clocks running, IBIAS included, extracted (uW) | 955 | 775 | 1046 | `summing` |
+| core boosted gates g1, g2, extracted (V) | 1.59, 1.56 | 1.50, 1.47 | 1.68, 1.63 | `summing` |
+| largest gate-source voltage of the switches on g1, on g2, on gxp and gxn, extracted (V) | 1.26, 1.10, 1.17 | 1.17, 1.01, 1.07 | 1.34, 1.17, 1.27 | `summing` |
 | ota1 output range a side (V), gain at 0.13 V and peak (dB) | 0.252, 60.4, 61.2 | 0.203, 61.1, 62.7 | 0.206, 56.1, 57.1 | `range` |
-| comparators, extracted: PQ after PH2, reset released after PH2, decision after PQ (ns) | 5.99, 1.41, 0.59 | 8.32, 2.21, 1.86 | 4.77, 1.00, 0.34 | `comparator` |
+| comparators, extracted: PQ after PH2, reset released after PH2, decision after PQ (ns) | 5.96, 1.40, 0.67 | 8.28, 2.19, 2.30 | 4.74, 1.00, 0.37 | `comparator` |
 | clkgen non-overlap, PQ and PH2D after PH2, PQ width (ns) | 1.80, 6.09, 10.49, 4.93 | 2.52, 8.53, 14.07, 6.37 | 1.46, 4.80, 8.42, 4.00 | `signoff sim` of `clkgen` |
+
+The largest gate-source voltage on g1, 1.34 V at ff_hot, lies 0.02 V above
+that corner's VDD, where the plan keeps a boosted switch at VDD or below.
+It comes from the case with V2 alone at 0.5 V, where a Cc switch of the V2
+branch passes V2N at 0.35 V under g1 at 1.68 V: the V branches' Cc
+switches share g1, lifted from VCM, where the plan gives every Cc cross
+switch a constant-VGS drive. `boost_gate_source` bounds a switch passing
+VCM only, so no row catches this; see the failure notes.
 
 ota1's output range (`range`: ota1 alone in open loop with its load, the
 pair driven differentially about VCM and a follower closing the
@@ -154,13 +156,13 @@ range cost ota1 phase margin (61.4 deg at ff_hot against 60) and DC gain
 
 The comparators' preamplifiers (`comparator`: the core with the real
 clkgen and release, 14 cases 7 mV at W' either side of each threshold)
-give an output difference at PQ over the input of 5.39, 6.57 and 4.20 on
+give an output difference at PQ over the input of 5.41, 6.45 and 4.22 on
 the extracted core at tt, ss_cold and ff_hot, for the worst of the seven
-(5.36, 6.54 and 4.17 in the core's configuration, whose deck holds no
-other block; 5.37, 6.54 and 4.23 on the schematic before the input pairs
-went to one finger). The reset's boosted gate falls through VDD 1.41,
-2.21 and 1.00 ns after PH2, and the latches decide 0.59, 1.86 and 0.34 ns
-after PQ, against 2 ns aimed at for ss_cold. Every case decides right.
+(5.37, 6.41 and 4.20 in the core's configuration, whose deck holds no
+other block). The reset's boosted gate falls through VDD 1.40, 2.19 and
+1.00 ns after PH2, and the latches decide 0.67, 2.30 and 0.37 ns after PQ:
+at ss_cold 0.30 ns later than the 2 ns aimed at. Every case decides
+right.
 The crossings are in `doc/crossings.md`.
 
 The averaging logic's d_cosim delay is the slow library's 4 ns at every
@@ -219,8 +221,8 @@ each channel, between the shared nets and the local ones.
 | wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.6, 20.5, 7.8, 8.4, 21.3, 17.4 fF | `make extract` |
 | wiring on the reset gate g3 | 82.1 fF | `make extract` |
 | couplings from the phases to one side of a pair | PH2 to V1P and V1N none, g1 to XP 5.5 fF (0.24 fF to XN), g2 to the X branch's Cc plates 0.38 and 0.13 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.85, 1.03, 1.03% with no code wrong | `signoff run signoff/core.toml` |
-| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.36, 6.54, 4.17 with every case right | `signoff run signoff/core.toml` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.24, 0.74, 1.01% with no judged code wrong | `signoff run signoff/core.toml` |
+| preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.37, 6.41, 4.20 with every case right | `signoff run signoff/core.toml` |
 | planted faults `tap_via_missing`, `cc_same_side` | caught by LVS and by `summing_gain_error` | `signoff run signoff/core.toml` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the comparators'
@@ -233,8 +235,9 @@ finger each, because Magic writes every drawn finger as a device and the
 whole-IP runs pay for each (see the simulation time). The core is larger
 than aimed at. Its shared nets rise and run in the order of their names,
 which puts g1 beside XP and leaves the couplings of one side listed in the
-table. The one from PH2 to V1N, which caused the DC shift above, is gone
-since the X branch lost its inverted phases.
+table. The one from PH2 to V1N, which moved the mean code by 0.007 to
+0.010 of full scale (see the failure notes), is gone since the X branch
+lost its inverted phases.
 
 ## Tools and set-up
 
@@ -273,23 +276,24 @@ core first. Other targets:
 
 ## Simulation time
 
-The whole modulator has 799 MOS devices, 70 rppd resistors and 76 cap_cmim
-capacitors on the schematic; with the core's extraction in place it has
-852 MOS devices, as Magic writes each drawn finger as its own device. Its
-time points per clock cycle set the cost of the two long benches, so we
-count them on every change of the benches. The long decks set `xtrtol=5`
-and KLU (a whole run with `xtrtol=7` stopped nine of the twelve long runs
-with "timestep too small", against five at `xtrtol=5`), and the averaging
-logic prints every tenth cycle, which `make sim-typ` shows while it runs.
+The whole modulator has 824 MOS devices, 56 rppd and 14 rhigh resistors
+and 79 cap_cmim capacitors on the schematic, counted through every
+subcircuit of the deck with the standard cells; with the core's extraction
+in place it has 875 MOS devices (379 of them in the core), as Magic writes
+each drawn finger as its own device. Its time points per clock cycle set
+the cost of the two long benches, so we count them on every change of the
+benches. The long decks set `xtrtol=5` and KLU (a whole run with
+`xtrtol=7` stopped nine of the twelve long runs with "timestep too small",
+against five at `xtrtol=5`), and the averaging logic prints every tenth
+cycle, which `make sim-typ` shows while it runs.
 
 | run (clean-clone `.ci/run` unless marked) | points a cycle | wall time, one thread, beside the other runs |
 |---|---|---|
-| `modulator`, tt and ff_hot (221 cycles), extracted core | 717, 694 (whole run) | 82.0, 78.8 min |
-| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 670, 676, 669 | 41.3, 40.8, 40.6 min |
-| `testmode`, ss_cold samples 1, 2, 3 | 696, 705, 701 | 40.2, 40.2, 40.9 min |
-| `testmode`, ff_hot samples 1, 2, 3 | 640, 645, 643 | 33.0, 33.2, 32.6 min |
-| earlier run: `modulator`, tt and ff_hot, schematic core | 720, 696 | 78, 76 min |
-| earlier run: `testmode`, tt, 118 cycles, schematic core | 674, 679, 675 | 42, 43, 40 min |
+| `modulator`, tt and ff_hot (221 cycles), extracted core | 733, 712 (whole run) | 98.6, 94.6 min |
+| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 706, 708, 704 | 55.9, 55.5, 48.2 min |
+| `testmode`, ss_cold samples 2, 3 (sample 1 stopped at 0.732 us) | 742, 737 | 50.5, 49.6 min |
+| `testmode`, ff_hot samples 1, 2, 3 | 671, 673, 672 | 44.1, 32.8, 32.0 min |
+| earlier run, alone on the machine, with the X branch's transmission gates: `modulator`, tt and ff_hot | 717, 694 | 72.7 min (tt) |
 
 The points a cycle are ngspice's data rows over the cycles simulated, the
 supply ramp included; the wall times run from the deck's writing to its
@@ -316,19 +320,20 @@ xtrtol 7, chgtol 3e-14 and `method=trap` saved 8 to 25% of the Newton
 iterations but each stopped ss_cold cuts that the unchanged decks
 finished.
 
-`.ci/run` on a clean clone took 82 min on eight cores (4930 s), against
-the 45 minutes set, with the two configurations side by side. The tt
-modulator sets the wall time: it runs 82 of them, from the first minute
-of the IP's configuration to its end, while the nine test-mode samples
-run in two waves beside it and the core's configuration (18 min) and the
-short benches fit in between. Its last 20 minutes shared the machine with
-three own-check runs, on cores that the CI had left free. Only the ss_cold
-modulator stopped early (0.719 us), so every other long run ran whole. A
-second clean-clone run of the same circuit and benches, alone on the
-machine, took 73 min (4374 s): the tt modulator 72.7 min, the test-mode
-samples 28 to 37 min, with the same figures and the same stop. The
-budgets in `signoff/wursa.toml` are 110 min for a modulator corner and
-60 min for a test-mode sample, a third over the longest measured.
+`.ci/run` on a clean clone took 99 min on eight cores (5925 s), against
+the 45 minutes set, with the two configurations side by side, while
+`make own-checks` ran its three ss_cold modulator variants beside it, the
+two still running at the lowest priority for the last 47 minutes. The tt
+modulator sets the wall time: it runs 98.6 of them, from the first minute
+of the IP's configuration to its end, while the nine test-mode samples run
+in two waves beside it and the core's configuration (42 min: 22 for its
+rows, 20 for its two faults) and the short benches fit in between. The
+project's CI run of the commit before took 77 min (4641 s) on the CI
+machine; its IP configuration ended OPEN and its core configuration
+failed, and a clean-clone run of that commit here failed in the core's
+faults on the race of the kit's PCells in the failure notes. The budgets
+in `signoff/wursa.toml` are 110 min for a modulator corner and 60 min for
+a test-mode sample, 12% over the tt modulator's 98.6 min here.
 
 ## Layout of the project
 

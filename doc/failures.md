@@ -713,7 +713,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   (`signoff sim` of `summing` and `comparator` in `signoff/core.toml`),
   against 0.86, 1.03, 1.02% and 5.40, 6.61, 4.18 with two fingers.
 
-## DC mean shifted by a clock coupled into one side of V1 (open)
+## DC mean shifted by a clock coupled into one side of V1
 
 - Seen: with the extracted core in the loop the modulator's mean code at
   +0.3 V rose from 0.3771 and 0.3757 (schematic core) to 0.3843 at tt and
@@ -743,6 +743,10 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   1.40% at tt, ss_cold and ff_hot, so the channels need balancing before
   this goes in. On 45-cycle cuts with that trial core the mean reads
   0.3761 at tt and 0.3762 at ff_hot, the schematic core's figure.
+- Fix: the redraw of the X branch took its inverted phases away, and with
+  them the channel where PH2 ran beside V1N: Magic finds no capacitance
+  from PH2 to V1P or V1N, and the mean reads 0.3771 at tt and at ff_hot
+  (clean-clone `.ci/run`).
 
 ## X branch's Cc switches slow at ss_cold, and the branches' gains apart
 
@@ -820,3 +824,14 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   processes loading it at once delete each other's files.
 - Fix: `layout/kit.py` loads the library with a temporary folder of its
   own, and a test checks that nothing it removes lies in the shared one.
+
+## The V branches' Cc switches above VDD at ff_hot
+
+- Seen: with V2 alone at 0.5 V, the summing bench reads 1.34 V of
+  gate-source voltage on g1 at ff_hot, 0.02 V above that corner's VDD
+  (`vgs1_max`, clean-clone run); the largest before that case was 1.21 V.
+- Cause: the Cc switches of the V1 and V2 branches take g1, lifted from
+  VCM, so a switch passing V2N at 0.35 V sees g1 less 0.35 V. The plan
+  gives every Cc cross switch a constant-VGS drive, as the X branch's have.
+- Fix: not made yet. A boost cell lifted from each V input, as for X,
+  would hold the gate-source voltage at VDD.
