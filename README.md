@@ -67,16 +67,18 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
 | function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3771 | extracted core | `modulator` |
-| dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3814 (xtrtol 4), 0.3814 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3771 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | power (mW) | 1.7 at tt | 1.315 | | | extracted core | `modulator` |
 | startup (cycles after a 1 us supply ramp) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
-| startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), 7 (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
 | in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
 | summing_gain_error (%) | 1.5 | 0.23 | 0.73 | 1.02 | extracted core | `summing` |
 | summing_gain_error (%) | 1.5 | 0.24 | 0.74 | 1.01 | extracted core | `summing` in `signoff/core.toml` |
 | summing_gain_variation (%, stretch) | 0.2 | 0.12 | 0.13 | **0.23** | extracted core | `summing` |
 | testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.21, 0.19 | stopped, 0.19, 0.16 | 0.17, 0.21, 0.18 | extracted core | `testmode` |
 | testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
+| testmode_error, own check (LSB, samples 1, 2, 3) | 0.5 | | 0.24, 0.19, 0.16 (xtrtol 4) | | extracted core | `signoff sim` of `testmode_xtrtol4` |
+| testmode_transitions, own check (samples 1, 2, 3) | 7 | | 7, 7, 7 (xtrtol 4) | | extracted core | `signoff sim` of `testmode_xtrtol4` |
 | ota1_stability (deg) | 60 | 63.9 | 66.2 | 61.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 104.1 | 102.6 | 109.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
@@ -105,11 +107,16 @@ checks run the same deck with one named setting at ss_cold
 `build/variants/own.toml`, with the locked rows' limits; `make own-checks`
 runs them through `signoff sim`); they are not signed off.
 
-At ss_cold the variant with `set xtrtol=4` and the one with
-`.options cshunt=1e-16` both run through, read a mean of 0.3814 and take 7
-cycles to start, and the one with `.options cshunt=1e-17` stops at
-1.883 us (`make own-checks`, the three side by side: 86.6 and 83.7 min for
-the two whole runs, 788 and 730 points a cycle).
+At ss_cold the modulator variant with `set xtrtol=4` runs through, reads
+a mean of 0.3771 and takes 7 cycles to start (`signoff sim` of
+`modulator_xtrtol4`: 74.8 min, 816 points a cycle, its first 38 minutes
+beside the test-mode own check; in `make own-checks` beside the clean-clone
+run it had not ended within its 110 minutes). The one with
+`.options cshunt=1e-16` stops at 22.21 us and the one with
+`.options cshunt=1e-17` at 9.513 us (`make own-checks`, beside the
+clean-clone run). Test mode with `set xtrtol=4` runs all three ss_cold
+samples through, 0.24, 0.19 and 0.16 LSB with 7 transitions each (37.5 to
+38.6 min, 786 to 793 points a cycle).
 
 The summing row is met by the extracted core at every corner, in both
 configurations. The bench drives 30 cases, among them each branch alone
