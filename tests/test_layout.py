@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +23,7 @@ def test_kit_pcells_load_outside_the_shared_temporary_folder(tmp_path):
     shared = tmp_path / "shared"
     shared.mkdir()
     done = subprocess.run([sys.executable, "-c", PROBE], cwd=ROOT, capture_output=True, text=True,
-                          env={"TMPDIR": str(shared), "PATH": "/usr/bin:/bin"}, check=True)
+                          env=os.environ | {"TMPDIR": str(shared)}, check=True)
     loaded, in_shared = map(int, done.stdout.split())
     assert loaded > 0
     assert in_shared == 0
