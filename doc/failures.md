@@ -746,7 +746,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Fix: the redraw of the X branch took its inverted phases away, and with
   them the channel where PH2 ran beside V1N: Magic finds no capacitance
   from PH2 to V1P or V1N, and the mean reads 0.3771 at tt and at ff_hot
-  (clean-clone `.ci/run`).
+  on the extracted core (clean-clone `.ci/run`).
 
 ## X branch's Cc switches slow at ss_cold, and the branches' gains apart
 
@@ -829,7 +829,7 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 
 - Seen: with V2 alone at 0.5 V, the summing bench reads 1.34 V of
   gate-source voltage on g1 at ff_hot, 0.02 V above that corner's VDD
-  (`vgs1_max`, clean-clone run); the largest before that case was 1.21 V.
+  (`vgs1_max` on the extracted core, clean-clone run); the largest before that case was 1.21 V.
 - Cause: the Cc switches of the V1 and V2 branches take g1, lifted from
   VCM, so a switch passing V2N at 0.35 V sees g1 less 0.35 V. The plan
   gives every Cc cross switch a constant-VGS drive, as the X branch's have.
