@@ -242,7 +242,11 @@ def of_kind(group, kind):
 
 
 def nmos_line(row, group, tallest=None, tap_every=14.0):
-    """NMOS in a line, with a substrate tie at least every 14 um (LU.b)."""
+    """NMOS in a line, led by a substrate tie and with one at least every 14 um (LU.b).
+
+    A tall device's far top corner can still lie over 20 um from the last tie
+    before it, so a line of such devices needs a tie after it too.
+    """
     last = None
     for device in group:
         if last is None or row.x - last > tap_every:
@@ -305,6 +309,7 @@ def comparator(rows, devices, name, library):
     # OP HALF
     resistor_line(preamp, pick("xr2"), preamp.height - 1.0)
     nmos_line(preamp, pick("xm2ta", "xm2a", "xm1b", "xm1tb"), preamp.height)
+    tap(preamp, "VSS")  # as the ON half's first tie: xm1tb's far corner is 20.1 um from the line's
     resistor_line(loads, pick("xrlb"), loads.height - 1.0)
     pmos_groups(wells, pick("xplb"), wells.height)
     nmos_line(latch, pick("xmi1", "xmn1"), latch.height)

@@ -231,6 +231,7 @@ each channel, between the shared nets and the local ones.
 | summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.24, 0.74, 1.01% with no judged code wrong | `signoff run signoff/core.toml` |
 | preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.37, 6.41, 4.20 with every case right | `signoff run signoff/core.toml` |
 | planted faults `tap_via_missing`, `cc_same_side` | caught by LVS and by `summing_gain_error` | `signoff run signoff/core.toml` |
+| LU.b in true distance | every part of N+ Activ outside NWell within 20 um of a substrate tie; planted `lu_tie_missing` caught | `pytest tests/test_layout.py` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the comparators'
 output wire estimates are sized from the extraction. The schematic carries the extracted
@@ -256,6 +257,7 @@ The project needs these tools on the machine:
   is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that everything still failing is listed in `signoff/pending`.
 - ngspice 45 with OSDI and d_cosim (`ivlng`), and Icarus Verilog.
+- `patch`, for the planted faults.
 - The IHP SG13G2 kit under `$PDK_ROOT`.
 - Python 3 with NumPy, pytest, gdstk and the KLayout module
   (`requirements.txt`), for the measurement code and the core's layout.

@@ -249,6 +249,20 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   segments w + 0.9 um apart, 0.31 um pads, risers of at least 1 um and a
   tie every 14 um, and an even number of resistor segments.
 
+## Substrate ties of the preamplifier tails
+
+- Seen: with LU.b read in true distance, the far top corner of the last
+  comparator's xm1tb lay 20.1 um from the nearest substrate tie, against
+  20 um. The kit's deck passed it, because it grows the ties in octagon
+  steps and keeps every N+ Activ shape that touches the grown ties.
+- Cause: a preamplifier half's line of NMOS had its tie only before its
+  first device, 1 um tall at the row's foot, and the 15.75 um tails reach
+  14.75 um above it. In the other comparators the next one's first tie
+  covered the corner.
+- Fix: each comparator's OP half ends with a tie, as its ON half starts
+  with one; no other device moved. `tests/test_layout.py` reads the rule in
+  true distance and catches the planted `lu_tie_missing`.
+
 ## Wiring of the drawn summing network
 
 - Seen: the first extracted core read 29.4, 96.3 and 12.3% gain error at
