@@ -58,22 +58,26 @@ crossings: rtl layout
 	done
 
 # OWN CHECKS
-# Each long bench again with one named simulator setting, at the corners
-# where the signed run stopped with "timestep too small"; outside CI.
+# Each bench that ngspice stops again with one named simulator setting, at the
+# corners where the signed run stopped with "timestep too small"; outside CI.
 OWN_MODULATOR_CORNERS ?= ss_cold
 OWN_TESTMODE_CORNERS ?=
+OWN_SUMMING_CORNERS ?= ss_cold
 
 own-checks: rtl layout benches/testmode_ramp.inc
 	@mkdir -p build/own
-	@variants=$$($(PYTHON) benches/make_variants.py) || exit 1; pids=""; \
-	for variant in $$variants; do \
-		for pair in modulator:$(OWN_MODULATOR_CORNERS) testmode:$(OWN_TESTMODE_CORNERS); do \
-			bench=$${pair%%:*}; corners=$${pair#*:}; [ -n "$$corners" ] || continue; \
-			$(SIGNOFF) sim build/variants/own.toml $${bench}_$$variant --corner $$corners \
-				--out build/own/$${bench}_$$variant > build/own/$${bench}_$$variant.log 2>&1 & pids="$$pids $$!"; \
-		done; \
+	@runs=$$($(PYTHON) benches/make_variants.py) || exit 1; pids=""; \
+	set -- $$runs; while [ $$# -gt 0 ]; do \
+		config=$$1; bench=$$2; run=$$3; shift 3; \
+		case $$bench in \
+			modulator) corners="$(OWN_MODULATOR_CORNERS)";; \
+			testmode) corners="$(OWN_TESTMODE_CORNERS)";; \
+			summing) corners="$(OWN_SUMMING_CORNERS)";; \
+		esac; [ -n "$$corners" ] || continue; \
+		$(SIGNOFF) sim $$config $$run --corner $$corners \
+			--out build/own/$$run > build/own/$$run.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	grep -h "^modulator_\|^testmode_\|^row own_" build/own/*.log; exit $$status
+	grep -h "^modulator_\|^testmode_\|^summing_\|^row own_" build/own/*.log; exit $$status
 
 # TESTS
 pytest:

@@ -67,24 +67,23 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 | row | limit | tt | ss_cold | ff_hot | netlist | run |
 |---|---|---|---|---|---|---|
 | function_tt, dc_mean (of full scale) | 0.365 to 0.385 | 0.3771 | stopped | 0.3771 | extracted core | `modulator` |
-| dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3771 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| dc_mean, own checks (of full scale) | 0.365 to 0.385 | | 0.3771 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core before the closing ties | `make own-checks` |
 | power (mW) | 1.7 at tt | 1.315 | | | extracted core | `modulator` |
 | startup (cycles after a 1 us supply ramp) | 20 | 8 | stopped | 9 | extracted core | `modulator` |
-| startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core | `make own-checks` |
+| startup, own checks (cycles after a 1 us supply ramp) | 20 | | 7 (xtrtol 4), stopped (cshunt 1e-16), stopped (cshunt 1e-17) | | extracted core before the closing ties | `make own-checks` |
 | in_band_noise (uV rms, estimate) | 18 | 13.89 | 11.61 | 16.99 | schematic | `noise` |
-| summing_gain_error (%) | 1.5 | 0.23 | 0.73 | 1.02 | extracted core | `summing` |
-| summing_gain_error (%) | 1.5 | 0.24 | 0.74 | 1.01 | extracted core | `summing` in `signoff/core.toml` |
-| summing_gain_variation (%, stretch) | 0.2 | 0.12 | 0.13 | **0.23** | extracted core | `summing` |
-| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.21, 0.19 | stopped, 0.19, 0.16 | 0.17, 0.21, 0.18 | extracted core | `testmode` |
-| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | stopped, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
-| testmode_error, own check (LSB, samples 1, 2, 3) | 0.5 | | 0.24, 0.19, 0.16 (xtrtol 4) | | extracted core | `signoff sim` of `testmode_xtrtol4` |
-| testmode_transitions, own check (samples 1, 2, 3) | 7 | | 7, 7, 7 (xtrtol 4) | | extracted core | `signoff sim` of `testmode_xtrtol4` |
+| summing_gain_error (%) | 1.5 | 0.24 | 0.73 | 1.02 | extracted core | `summing` |
+| summing_gain_error (%) | 1.5 | 0.24 | stopped | 1.01 | extracted core | `summing` in `signoff/core.toml` |
+| summing_gain_error, own checks (%) | 1.5 | | 0.67 (cshunt 1e-16), 0.73 (cshunt 1e-17) | | extracted core | `signoff sim` of `summing_cshunt16`, `summing_cshunt17` |
+| summing_gain_variation (%, stretch) | 0.2 | 0.12 | 0.14 | **0.22** | extracted core | `summing` |
+| testmode_error (LSB, samples 1, 2, 3) | 0.5 | 0.17, 0.21, 0.19 | 0.24, 0.19, 0.16 | 0.17, 0.21, 0.18 | extracted core | `testmode` |
+| testmode_transitions (samples 1, 2, 3) | 7 | 7, 7, 7 | 7, 7, 7 | 7, 7, 7 | extracted core | `testmode` |
 | ota1_stability (deg) | 60 | 63.9 | 66.2 | 61.4 | schematic | `stability` |
 | ota1_cm_stability (deg) | 45 | 104.1 | 102.6 | 109.4 | schematic | `stability` |
 | ota2_stability (deg) | 60 | 81.6 | 81.1 | 82.3 | schematic | `stability` |
 | ota2_cm_stability (deg) | 45 | 95.5 | 95.2 | 96.3 | schematic | `stability` |
 | ota1_output_range (V a side) | 0.18 | 0.252 | 0.203 | 0.206 | schematic | `range` |
-| preamp_strobe_gain | 4 | 5.41 | 6.45 | 4.22 | extracted core | `comparator` |
+| preamp_strobe_gain | 4 | 5.40 | 6.44 | 4.22 | extracted core | `comparator` |
 | preamp_strobe_gain | 4 | 5.37 | 6.41 | 4.20 | extracted core | `comparator` in `signoff/core.toml` |
 | sampler_sfdr (dB, stretch) | 80 | 108.4 | 102.8 | stopped | schematic | `sampler` |
 | boost_gate_level (of VDD above VCM) | 0.9 at ss_cold | 0.898 | 0.906 | 0.884 | schematic | `boost` |
@@ -94,40 +93,53 @@ sign-off stopped. Rows that are not met are listed, with their reasons, in
 
 "Stopped" marks a run that ngspice ended with "timestep too small" (see
 the failure notes): the modulator at ss_cold at 6.961 us, in the 31st cycle
-after the supply ramp, test mode at ss_cold in sample 1 at 0.732 us, in
-the supply ramp, and the sampler at ff_hot at 9.18 us (a stretch row).
-Each stop falls at the same time when the deck is run again, but moves
-with any change of the circuit or the settings: before the X branch's Cc
-switches were redrawn, the ss_cold modulator stopped at 0.719 us and all
-nine test-mode samples ran through. The rows that these runs leave without
-a figure, `dc_mean`, `startup`, `testmode_error` and
-`testmode_transitions`, are `tool:` rows in `signoff/pending`. Their own
+after the supply ramp, the summing bench of the core's configuration at
+ss_cold at 17.45 ns, in its supply ramp, and the sampler at ff_hot at
+9.18 us (a stretch row). Each stop falls at the same time when the deck is
+run again, but moves with any change of the circuit or the settings: the
+comparators' closing substrate ties, which changed the extraction only in
+VSS wiring, stopped the core's summing run and let test-mode sample 1 at
+ss_cold, which had stopped at 0.732 us, run through. The rows that these
+runs leave without a figure, `dc_mean` and `startup` of the IP and
+`summing_gain_error` of the core, with the core's fault `cc_same_side`
+that this row judges, are `tool:` rows in `signoff/pending`. Their own
 checks run the same deck with one named setting at ss_cold
-(`benches/make_variants.py` writes the variants and their configuration,
-`build/variants/own.toml`, with the locked rows' limits; `make own-checks`
-runs them through `signoff sim`); they are not signed off.
+(`benches/make_variants.py` writes the variants and their configurations,
+`build/variants/own.toml` and `build/variants/own_core.toml`, with the
+locked rows' limits; `make own-checks` runs them through `signoff sim`);
+they are not signed off.
 
-At ss_cold the modulator variant with `set xtrtol=4` runs through, reads
-a mean of 0.3771 and takes 7 cycles to start (`signoff sim` of
+The core's summing variants with `.options cshunt=1e-16` and
+`.options cshunt=1e-17` run through at ss_cold and read 0.67 and 0.73%,
+with none of the 20 judged codes wrong (`signoff sim` of each in
+`build/variants/own_core.toml`, 9 min each beside the end of the
+clean-clone run), where the IP's configuration reads 0.73% from the
+signed deck.
+
+The modulator's own checks ran on the drawing before the closing ties,
+whose extraction differs from the present one only in VSS wiring, by up to
+0.04 fF, and were not run again; the signed ss_cold run stops at the same
+6.961 us on both. There the variant with `set xtrtol=4` runs through,
+reads a mean of 0.3771 and takes 7 cycles to start (`signoff sim` of
 `modulator_xtrtol4`: 74.8 min, 816 points a cycle, its first 38 minutes
-beside the test-mode own check; in `make own-checks` beside the clean-clone
-run it had not ended within its 110 minutes). The one with
+beside the test-mode own check; in `make own-checks` beside the
+clean-clone run it had not ended within its 110 minutes). The one with
 `.options cshunt=1e-16` stops at 22.21 us and the one with
 `.options cshunt=1e-17` at 9.513 us (`make own-checks`, beside the
-clean-clone run). Test mode with `set xtrtol=4` runs all three ss_cold
-samples through, 0.24, 0.19 and 0.16 LSB with 7 transitions each (37.5 to
-38.6 min, 786 to 793 points a cycle).
+clean-clone run).
 
-The summing row is met by the extracted core at every corner, in both
-configurations. The bench drives 30 cases, among them each branch alone
+The summing row is met by the extracted core at every corner in the IP's
+configuration, and at tt and ff_hot in the core's, whose ss_cold run
+stops. The bench drives 30 cases, among them each branch alone
 down to 0.125 V in all, and takes the gain over every pair of opposite
 sign; of its cases it judges the code of the 20 whose W lies at least
 0.25 LSB from every threshold, and none of those is decided wrong. The
 planted fault `cc_same_side` (each Cc of the V1 and V2 branches returned
 to its own side's input in PH1) is planted in the drawn core's
 configuration, where the patched netlist is drawn and extracted: in the
-clean-clone run it reads 138.2, 136.3 and 140.7% at tt, ss_cold and ff_hot
-with 6 judged codes wrong, and is caught.
+clean-clone run its copy reads 138.2, 136.3 and 140.7% at tt, ss_cold and
+ff_hot with 6 judged codes wrong, but signoff counts it as catching
+nothing, because without the fault the row has no ss_cold figure.
 
 Other block figures from the same runs:
 
@@ -163,7 +175,7 @@ range cost ota1 phase margin (61.4 deg at ff_hot against 60) and DC gain
 
 The comparators' preamplifiers (`comparator`: the core with the real
 clkgen and release, 14 cases 7 mV at W' either side of each threshold)
-give an output difference at PQ over the input of 5.41, 6.45 and 4.22 on
+give an output difference at PQ over the input of 5.40, 6.44 and 4.22 on
 the extracted core at tt, ss_cold and ff_hot, for the worst of the seven
 (5.37, 6.41 and 4.20 in the core's configuration, whose deck holds no
 other block). The reset's boosted gate falls through VDD 1.40, 2.19 and
@@ -228,9 +240,9 @@ each channel, between the shared nets and the local ones.
 | wiring on a comparator's outputs OP, ON, latch nodes d1, d2, qp, qn | 17.6, 20.5, 7.8, 8.4, 21.3, 17.4 fF | `make extract` |
 | wiring on the reset gate g3 | 82.1 fF | `make extract` |
 | couplings from the phases to one side of a pair | PH2 to V1P and V1N none, g1 to XP 5.5 fF (0.24 fF to XN), g2 to the X branch's Cc plates 0.38 and 0.13 fF | `make extract` |
-| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.24, 0.74, 1.01% with no judged code wrong | `signoff run signoff/core.toml` |
+| summing_gain_error, extracted (tt, ss_cold, ff_hot) | 0.24%, stopped, 1.01% with no judged code wrong | `signoff run signoff/core.toml` |
 | preamp_strobe_gain, extracted (tt, ss_cold, ff_hot) | 5.37, 6.41, 4.20 with every case right | `signoff run signoff/core.toml` |
-| planted faults `tap_via_missing`, `cc_same_side` | caught by LVS and by `summing_gain_error` | `signoff run signoff/core.toml` |
+| planted faults `tap_via_missing`, `cc_same_side` | caught by LVS; 136.3 to 140.7% in `summing_gain_error`, not counted while that row stops at ss_cold | `signoff run signoff/core.toml` |
 | LU.b in true distance | every part of N+ Activ outside NWell within 20 um of a substrate tie; planted `lu_tie_missing` caught | `pytest tests/test_layout.py` |
 
 Cc, the deliberate part of Cp, the boost capacitor and the comparators'
@@ -278,7 +290,7 @@ core first. Other targets:
 | `make layout` | draws `core` into `build/layout/core.gds`, with its LVS netlist (the schematic less its wire and bottom-plate estimates) |
 | `make extract` | extracts the drawn core into `build/extracted/core.spice` and checks each MIM against its drawn area |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.md`) |
-| `make own-checks` | the modulator (and test mode, where `OWN_TESTMODE_CORNERS` names corners) again with each of three named simulator settings, at the corners where the signed run stopped, outside CI |
+| `make own-checks` | the modulator and the core's summing bench (and test mode, where `OWN_TESTMODE_CORNERS` names corners) again with each of their named simulator settings, at the corners where the signed run stopped, outside CI |
 | `make testmode`, `make logic-tb` | the test-mode bench at tt, and the averaging logic's own testbench |
 
 `make model` stops with an error until the model exists.
@@ -298,10 +310,10 @@ cycle, which `make sim-typ` shows while it runs.
 
 | run (clean-clone `.ci/run` unless marked) | points a cycle | wall time, one thread, beside the other runs |
 |---|---|---|
-| `modulator`, tt and ff_hot (221 cycles), extracted core | 733, 712 (whole run) | 98.6, 94.6 min |
-| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 706, 708, 704 | 55.9, 55.5, 48.2 min |
-| `testmode`, ss_cold samples 2, 3 (sample 1 stopped at 0.732 us) | 742, 737 | 50.5, 49.6 min |
-| `testmode`, ff_hot samples 1, 2, 3 | 671, 673, 672 | 44.1, 32.8, 32.0 min |
+| `modulator`, tt and ff_hot (221 cycles), extracted core | 733, 712 (whole run) | 88.3, 84.9 min |
+| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 706, 708, 704 | 45.5, 44.8, 42.4 min |
+| `testmode`, ss_cold samples 1, 2, 3 | 737, 742, 737 | 45.2, 45.7, 44.9 min |
+| `testmode`, ff_hot samples 1, 2, 3 | 671, 673, 672 | 34.6, 34.1, 32.7 min |
 | earlier run, alone on the machine, with the X branch's transmission gates: `modulator`, tt and ff_hot | 717, 694 | 72.7 min (tt) |
 
 The points a cycle are ngspice's data rows over the cycles simulated, the
@@ -329,20 +341,18 @@ xtrtol 7, chgtol 3e-14 and `method=trap` saved 8 to 25% of the Newton
 iterations but each stopped ss_cold cuts that the unchanged decks
 finished.
 
-`.ci/run` on a clean clone took 99 min on eight cores (5925 s), against
-the 45 minutes set, with the two configurations side by side, while
-`make own-checks` ran its three ss_cold modulator variants beside it, the
-two still running at the lowest priority for the last 47 minutes. The tt
-modulator sets the wall time: it runs 98.6 of them, from the first minute
+`.ci/run` on a clean clone took 90 min on eight cores (5429 s), against
+the 45 minutes set, with the two configurations side by side; for about
+26 of those minutes two summing own checks ran beside it. The tt
+modulator sets the wall time: it runs 88.3 of them, from the first minute
 of the IP's configuration to its end, while the nine test-mode samples run
-in two waves beside it and the core's configuration (42 min: 22 for its
-rows, 20 for its two faults) and the short benches fit in between. The
-project's CI run of the commit before took 77 min (4641 s) on the CI
-machine; its IP configuration ended OPEN and its core configuration
-failed, and a clean-clone run of that commit here failed in the core's
-faults on the race of the kit's PCells in the failure notes. The budgets
-in `signoff/wursa.toml` are 110 min for a modulator corner and 60 min for
-a test-mode sample, 12% over the tt modulator's 98.6 min here.
+in two waves beside it and the core's configuration (30 min: 16 for its
+rows, 14 for its two faults) and the short benches fit in between. That
+run was of the drawing with the closing ties before the core's summing
+stop was in the pending list, so its core configuration failed there; its
+IP configuration ended OPEN. The budgets in `signoff/wursa.toml` are
+110 min for a modulator corner and 60 min for a test-mode sample, 25% over
+the tt modulator's 88.3 min here.
 
 ## Layout of the project
 

@@ -262,6 +262,14 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
 - Fix: each comparator's OP half ends with a tie, as its ON half starts
   with one; no other device moved. `tests/test_layout.py` reads the rule in
   true distance and catches the planted `lu_tie_missing`.
+- After it: the extraction differs only in VSS wiring, by up to 0.04 fF,
+  and the ss_cold `summing` run in the core's configuration now stops with
+  "timestep too small" at 17.45 ns, in the supply ramp (node vrefp), each
+  time it is run. The same bench in the IP's configuration runs through,
+  and test-mode sample 1 at ss_cold, which had stopped at 0.732 us, now
+  runs through too.
+  The row and the fault `cc_same_side`, which it judges, are `tool:` rows;
+  the own checks with `.options cshunt=1e-16` and `1e-17` run through.
 
 ## Wiring of the drawn summing network
 
