@@ -112,7 +112,7 @@ they are not signed off.
 The core's summing variants with `.options cshunt=1e-16` and
 `.options cshunt=1e-17` run through at ss_cold and read 0.67 and 0.73%,
 with none of the 20 judged codes wrong (`signoff sim` of each in
-`build/variants/own_core.toml`, 9 min each beside the end of the
+`build/variants/own_core.toml`, 9 min each beside the end of an earlier
 clean-clone run), where the IP's configuration reads 0.73% from the
 signed deck.
 
@@ -310,10 +310,10 @@ cycle, which `make sim-typ` shows while it runs.
 
 | run (clean-clone `.ci/run` unless marked) | points a cycle | wall time, one thread, beside the other runs |
 |---|---|---|
-| `modulator`, tt and ff_hot (221 cycles), extracted core | 733, 712 (whole run) | 88.3, 84.9 min |
-| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 706, 708, 704 | 45.5, 44.8, 42.4 min |
-| `testmode`, ss_cold samples 1, 2, 3 | 737, 742, 737 | 45.2, 45.7, 44.9 min |
-| `testmode`, ff_hot samples 1, 2, 3 | 671, 673, 672 | 34.6, 34.1, 32.7 min |
+| `modulator`, tt and ff_hot (221 cycles), extracted core | 733, 712 (whole run) | 78.3, 74.4 min |
+| `testmode`, tt samples 1, 2, 3 (105 cycles), extracted core | 706, 708, 704 | 38.9, 38.9, 36.1 min |
+| `testmode`, ss_cold samples 1, 2, 3 | 737, 742, 737 | 39.0, 39.2, 38.0 min |
+| `testmode`, ff_hot samples 1, 2, 3 | 671, 673, 672 | 31.8, 31.6, 32.6 min |
 | earlier run, alone on the machine, with the X branch's transmission gates: `modulator`, tt and ff_hot | 717, 694 | 72.7 min (tt) |
 
 The points a cycle are ngspice's data rows over the cycles simulated, the
@@ -341,18 +341,17 @@ xtrtol 7, chgtol 3e-14 and `method=trap` saved 8 to 25% of the Newton
 iterations but each stopped ss_cold cuts that the unchanged decks
 finished.
 
-`.ci/run` on a clean clone took 90 min on eight cores (5429 s), against
-the 45 minutes set, with the two configurations side by side; for about
-26 of those minutes two summing own checks ran beside it. The tt
-modulator sets the wall time: it runs 88.3 of them, from the first minute
-of the IP's configuration to its end, while the nine test-mode samples run
-in two waves beside it and the core's configuration (30 min: 16 for its
-rows, 14 for its two faults) and the short benches fit in between. That
-run was of the drawing with the closing ties before the core's summing
-stop was in the pending list, so its core configuration failed there; its
-IP configuration ended OPEN. The budgets in `signoff/wursa.toml` are
-110 min for a modulator corner and 60 min for a test-mode sample, 25% over
-the tt modulator's 88.3 min here.
+`.ci/run` on a clean clone took 81 min on eight cores (4863 s), alone on
+the machine, against the 45 minutes set, with the two configurations side
+by side. The tt modulator sets the wall time: it runs 78.3 of them, from
+the first minute of the IP's configuration to its end, while the nine
+test-mode samples run in two waves beside it and the core's configuration
+(27 min: 13 for its rows, 14 for its two faults) and the short benches fit
+in between. The clean-clone run of the commit before, with two summing own
+checks beside it for about 26 minutes, took 90 min and gave the same
+figures. The budgets in `signoff/wursa.toml` are 110 min for a modulator
+corner and 60 min for a test-mode sample, 40% over the tt modulator's
+78.3 min here.
 
 ## Layout of the project
 
