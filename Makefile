@@ -73,6 +73,7 @@ own-checks: rtl layout benches/testmode_ramp.inc
 			modulator) corners="$(OWN_MODULATOR_CORNERS)";; \
 			testmode) corners="$(OWN_TESTMODE_CORNERS)";; \
 			summing) corners="$(OWN_SUMMING_CORNERS)";; \
+			*) corners="";; \
 		esac; [ -n "$$corners" ] || continue; \
 		$(SIGNOFF) sim $$config $$run --corner $$corners \
 			--out build/own/$$run > build/own/$$run.log 2>&1 & pids="$$pids $$!"; \

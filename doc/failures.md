@@ -267,9 +267,9 @@ at 10 Hz (a side run in ngspice, not kept as a bench) put the
   "timestep too small" at 17.45 ns, in the supply ramp (node vrefp), each
   time it is run. The same bench in the IP's configuration runs through,
   and test-mode sample 1 at ss_cold, which had stopped at 0.732 us, now
-  runs through too.
-  The row and the fault `cc_same_side`, which it judges, are `tool:` rows;
-  the own checks with `.options cshunt=1e-16` and `1e-17` run through.
+  runs through too. The row and the fault `cc_same_side`, which it judges,
+  are `tool:` rows; the own checks with `.options cshunt=1e-16` and `1e-17`
+  run through.
 
 ## Wiring of the drawn summing network
 
